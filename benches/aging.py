@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Run an ngspice deck with the sense fingers' threshold shifted.
+
+Directives in the .control section: `*@age shift 30m` writes each finger's
+recorded delvto minus the shift, `*@age print` prints each finger's delvto.
+A reset drops every alter and BSIM4 reads delvto only when an analysis
+starts, so a shift goes right before each analysis that needs it.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+SENSE_MODEL = "sky130_fd_pr__pfet_01v8"
+INNER_DEVICE = {SENSE_MODEL: "msky130_fd_pr__pfet_01v8"}
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+FAILURE = re.compile(
+    r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|singular matrix"
+    r"|no such vector|no such device|could not find|is not available|\bfailed\b",
+    re.IGNORECASE,
+)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class AgingError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise AgingError(f"not a number: {text!r}")
+    return float(match.group(1)) * UNITS.get(match.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_fields(line):
+    """Nodes and subcircuit of an X line, parameters dropped."""
+    tokens = line.split()
+    positional = []
+    for token in tokens[1:]:
+        if "=" in token:
+            break
+        positional.append(token)
+    if len(positional) < 2:
+        raise AgingError(f"instance line without nodes: {line!r}")
+    return [node.lower() for node in positional[:-1]], positional[-1].lower()
+
+
+def parse_netlist(text, source):
+    """Subcircuits of a SPICE text, and its top-level X instances."""
+    subckts = {}
+    top = []
+    current = None
+    for line in logical_lines(text):
+        stripped = line.strip()
+        if not stripped or stripped[0] in "*$;":
+            continue
+        word = stripped.split()[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise AgingError(f"{source}: .subckt {current['name']} has no .ends")
+            fields = stripped.split()
+            if len(fields) < 2:
+                raise AgingError(f"{source}: .subckt without a name")
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+            current = {"name": fields[1].lower(), "ports": ports, "instances": []}
+        elif word == ".ends":
+            if current is None:
+                raise AgingError(f"{source}: .ends without .subckt")
+            subckts[current["name"]] = current
+            current = None
+        elif word.startswith("x"):
+            nodes, cell = instance_fields(stripped)
+            entry = (stripped.split()[0].lower(), nodes, cell)
+            (current["instances"] if current else top).append(entry)
+        elif word == ".control":
+            break
+    if current is not None:
+        raise AgingError(f"{source}: .subckt {current['name']} has no .ends")
+    return subckts, top
+
+
+def sense_fingers(subckt, net):
+    fingers = []
+    for name, nodes, cell in subckt["instances"]:
+        if cell == SENSE_MODEL and len(nodes) == 4 and nodes[3] == net:
+            fingers.append(name)
+    return fingers
+
+
+def find_finger_devices(deck_text, netlist_text, cell, net, includes=()):
+    """ngspice device paths of every sense finger reachable from the deck's top level."""
+    subckts, _ = parse_netlist(netlist_text, "netlist")
+    for path in includes:
+        extra, _ = parse_netlist(Path(path).read_text(), path)
+        subckts.update(extra)
+    deck_subckts, top = parse_netlist(deck_text, "deck")
+    subckts.update(deck_subckts)
+    cell, net = cell.lower(), net.lower()
+    if cell not in subckts:
+        raise AgingError(f"no subcircuit {cell} in the netlist")
+    fingers = sense_fingers(subckts[cell], net)
+    if not fingers:
+        raise AgingError(f"no sense finger ({SENSE_MODEL} with its bulk on {net}) in {cell}")
+
+    devices = []
+
+    def walk(instances, path, depth):
+        if depth > 20:
+            raise AgingError("subcircuit nesting deeper than 20, a loop in the netlist?")
+        for name, _, called in instances:
+            if called == cell:
+                for finger in fingers:
+                    devices.append("m." + ".".join(path + [name, finger]) + "." + INNER_DEVICE[SENSE_MODEL])
+            elif called in subckts:
+                walk(subckts[called]["instances"], path + [name], depth + 1)
+
+    walk(top, [], 0)
+    if not devices:
+        raise AgingError(f"{cell} is not instantiated from the deck's top level")
+    return devices
+
+
+def expand(deck_text, devices, substitutions):
+    for key, value in substitutions.items():
+        deck_text = deck_text.replace(key, value)
+    record = [f"let age_delvto0_{index} = @{device}[delvto]" for index, device in enumerate(devices)]
+    out = []
+    recorded = False
+    for line in deck_text.splitlines():
+        directive = line.strip().lower().split()
+        if directive[:1] == ["*@age"]:
+            if not recorded:
+                raise AgingError("an *@age directive stands outside the .control section")
+            if directive[1:2] == ["shift"] and len(directive) == 3:
+                shift = spice_number(directive[2])
+                for index, device in enumerate(devices):
+                    out.append(f"alter @{device}[delvto] = age_delvto0_{index} - {shift!r}")
+            elif directive[1:] == ["print"]:
+                for index, device in enumerate(devices):
+                    out.append(f"let age_delvto_{index} = @{device}[delvto]")
+                    out.append(f"print age_delvto_{index}")
+            else:
+                raise AgingError(f"unknown directive: {line.strip()}")
+            continue
+        out.append(line)
+        if line.strip().lower() == ".control" and not recorded:
+            out.extend(record)
+            recorded = True
+    if not recorded:
+        raise AgingError("the deck has no .control section")
+    return "\n".join(out) + "\n"
+
+
+def run(deck, workdir, cell, net, substitutions, timeout):
+    deck_text = Path(deck).read_text()
+    netlist = substitutions.get("$SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        raise AgingError(f"no netlist at {netlist!r} (SIGNOFF_NETLIST)")
+    includes = []
+    for match in re.finditer(r"^\s*\.include\s+\"?([^\"\s]+)", deck_text, re.IGNORECASE | re.MULTILINE):
+        name = match.group(1)
+        for key, value in substitutions.items():
+            name = name.replace(key, value)
+        if name != netlist and not name.endswith("header.spice") and Path(name).is_file():
+            includes.append(name)
+    devices = find_finger_devices(deck_text, Path(netlist).read_text(), cell, net, includes)
+    expanded = expand(deck_text, devices, substitutions)
+
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    run_deck = workdir / (Path(deck).stem + ".aged.sp")
+    run_deck.write_text(expanded)
+    try:
+        result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise AgingError(f"ngspice ran past {timeout} s")
+    log = result.stdout + result.stderr
+    (workdir / (Path(deck).stem + ".aged.log")).write_text(log)
+    failures = [line for line in log.splitlines() if FAILURE.search(line)]
+    figures = [f"{m.group(1)} = {m.group(2)}" for m in map(FIGURE.match, result.stdout.splitlines()) if m]
+    return result.returncode, failures, figures, devices
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck")
+    parser.add_argument("--cell", default="lesam_core")
+    parser.add_argument("--net", default="OUT_S")
+    parser.add_argument("--timeout", type=float, default=1800)
+    args = parser.parse_args(argv)
+
+    root = os.environ.get("SIGNOFF_ROOT", os.getcwd())
+    substitutions = {
+        "$SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""),
+        "$SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
+        "$ROOT": root,
+    }
+    workdir = os.environ.get("SIGNOFF_DIR") or "build/aging"
+    try:
+        code, failures, figures, devices = run(args.deck, workdir, args.cell, args.net, substitutions, args.timeout)
+    except AgingError as error:
+        print(f"aging: {error}", file=sys.stderr)
+        return 2
+    print(f"age_fingers = {len(devices)}")
+    for line in figures:
+        print(line)
+    if code != 0 or failures:
+        for line in failures[:20]:
+            print(f"aging: ngspice: {line.strip()}", file=sys.stderr)
+        print(f"aging: simulation failed (exit {code}, {len(failures)} error lines)", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

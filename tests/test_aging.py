@@ -1,0 +1,107 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import aging  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "aging"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+
+def header(path, mismatch):
+    lines = [f".param MC_MM_SWITCH={mismatch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {COMBINED}/continuous/{name}.spice")
+    lines += [f".include {COMBINED}/corners/tt.spice", f".include {COMBINED}/corners/tt/specialized_cells.spice",
+              f".include {COMBINED}/rescap/res_typical__cap_typical.spice",
+              f".include {COMBINED}/rescap/res_typical__cap_typical__lin.spice",
+              ".option seed=7", ".temp 27", ".param vdd=1.8"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_deck(tmp_path, deck, netlist="follower.spice", mismatch=0):
+    env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path / "header.spice", mismatch)),
+               SIGNOFF_NETLIST=str(CASES / netlist), SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "aging.py"), str(CASES / deck)],
+                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"(\w+) = (\S+)$", line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return result, figures
+
+
+def test_two_fingers_found_by_net():
+    deck = (CASES / "shift.sp").read_text()
+    devices = aging.find_finger_devices(deck, (CASES / "follower.spice").read_text(), "lesam_core", "OUT_S",
+                                        [CASES / "wrap.spice"])
+    assert devices == ["m.xdut.xcore.xms1.msky130_fd_pr__pfet_01v8", "m.xdut.xcore.xms2.msky130_fd_pr__pfet_01v8"]
+
+
+def test_shift_of_30mv_moves_follower_by_30mv(tmp_path):
+    result, figures = run_deck(tmp_path, "shift.sp")
+    assert result.returncode == 0, result.stderr
+    assert figures["age_fingers"] == [2]
+    assert 28.5 < figures["delta_mv"][0] < 31.5
+
+
+def test_shift_is_relative_to_recorded_mismatch(tmp_path):
+    result, figures = run_deck(tmp_path, "recorded.sp", mismatch=1)
+    assert result.returncode == 0, result.stderr
+    for finger in ("age_delvto_0", "age_delvto_1"):
+        before, after = figures[finger]
+        assert before != 0
+        assert after - before == pytest.approx(-0.030, abs=1e-9)
+
+
+def test_shift_ahead_of_reset_is_lost(tmp_path):
+    result, figures = run_deck(tmp_path, "before_reset.sp")
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["delta_mv"][0]) < 0.5
+
+
+def test_netlist_without_sense_finger_fails(tmp_path):
+    result, _ = run_deck(tmp_path, "shift.sp", netlist="no_finger.spice")
+    assert result.returncode == 2
+    assert "no sense finger" in result.stderr
+
+
+def test_garbled_netlist_fails(tmp_path):
+    result, _ = run_deck(tmp_path, "shift.sp", netlist="garbled.spice")
+    assert result.returncode == 2
+    assert "has no .ends" in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result, _ = run_deck(tmp_path, "shift.sp", netlist="absent.spice")
+    assert result.returncode == 2
+    assert "no netlist" in result.stderr
+
+
+def test_simulation_error_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text((CASES / "shift.sp").read_text().replace("print delta_mv", "print no_such_vector"))
+    env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path / "header.spice", 0)),
+               SIGNOFF_NETLIST=str(CASES / "follower.spice"), SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "aging.py"), str(deck)], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1
+    assert "simulation failed" in result.stderr
+
+
+def test_spice_numbers():
+    assert aging.spice_number("30m") == pytest.approx(0.030)
+    assert aging.spice_number("0.03") == pytest.approx(0.030)
+    assert aging.spice_number("30mV") == pytest.approx(0.030)
+    with pytest.raises(aging.AgingError):
+        aging.spice_number("thirty")
