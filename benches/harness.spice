@@ -1,0 +1,42 @@
+* lesam pins driven through 1 kOhm with 2 ns edges, outputs loaded
+
+.param t_rst=0.5u t_en=2u t_trim=1 code_in=32 stress_en=0 t_clk=500n t_edge=2n
+
+vclk clk_src 0 pulse(0 {vdd} {t_clk/4} {t_edge} {t_edge} {t_clk/2-t_edge} {t_clk})
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd})
+vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+t_edge} {vdd})
+vtrim trim_src 0 pwl(0 0 {t_trim} 0 {t_trim+t_edge} {vdd})
+vstress stress_src 0 {vdd*stress_en}
+vcin0 cin0_src 0 {vdd*(floor(code_in/1)-2*floor(code_in/2))}
+vcin1 cin1_src 0 {vdd*(floor(code_in/2)-2*floor(code_in/4))}
+vcin2 cin2_src 0 {vdd*(floor(code_in/4)-2*floor(code_in/8))}
+vcin3 cin3_src 0 {vdd*(floor(code_in/8)-2*floor(code_in/16))}
+vcin4 cin4_src 0 {vdd*(floor(code_in/16)-2*floor(code_in/32))}
+vcin5 cin5_src 0 {vdd*(floor(code_in/32)-2*floor(code_in/64))}
+
+rclk clk_src clk 1k
+ren en_src en 1k
+rrst rst_src rst_n 1k
+rtrim trim_src trim_start 1k
+rstress stress_src stress_en 1k
+rcin0 cin0_src code_in0 1k
+rcin1 cin1_src code_in1 1k
+rcin2 cin2_src code_in2 1k
+rcin3 cin3_src code_in3 1k
+rcin4 cin4_src code_in4 1k
+rcin5 cin5_src code_in5 1k
+
+xdut vdd 0 clk en rst_n trim_start stress_en
++ code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
++ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done vout vrep lesam
+
+* adc input and pad loads
+cvout vout 0 1p
+cvrep vrep 0 1p
+ccout0 code_out0 0 0.5p
+ccout1 code_out1 0 0.5p
+ccout2 code_out2 0 0.5p
+ccout3 code_out3 0 0.5p
+ccout4 code_out4 0 0.5p
+ccout5 code_out5 0 0.5p
+cdone done 0 0.5p
