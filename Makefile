@@ -22,3 +22,12 @@ build/xschem:
 
 clean:
 	rm -rf build
+
+ctrl: build/ctrl/lesam_ctrl.vvp
+
+build/ctrl/lesam_ctrl.vvp: rtl/lesam_ctrl.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -o $@ $<
+
+test: all
+	$(PYTHON) -m pytest -q tests

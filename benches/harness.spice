@@ -1,7 +1,5 @@
 * lesam pins driven through 1 kOhm with 2 ns edges, outputs loaded
 
-.param t_rst=0.5u t_en=2u t_trim=1 code_in=32 stress_en=0 t_clk=500n t_edge=2n
-
 vclk clk_src 0 pulse(0 {vdd} {t_clk/4} {t_edge} {t_edge} {t_clk/2-t_edge} {t_clk})
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd})
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+t_edge} {vdd})
