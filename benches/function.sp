@@ -5,7 +5,7 @@ lesam function: trim at zero shift, then re-enable with the stored code and a 30
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice
 
-.param t_rst=0.5u t_en=2u t_trim=5u code_in=32 stress_en=0 t_clk=500n t_edge=2n
+.param t_rst=0.5u t_en=2u t_trim=5u code_in=32 t_stress=1 t_clk=500n t_edge=2n
 vsup vdd 0 {vdd}
 
 .control

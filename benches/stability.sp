@@ -1,0 +1,141 @@
+lesam_core FVF loop gain, sense and twin, at codes 0, 32 and 63
+
+vsupply vdd 0 {vdd}
+
+* bias fixture at the design currents
+inb vdd nb 100n
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 l=8 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+ipb pb 0 200n
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+idb vdd db 150.4n
+xd1 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xd2 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xd3 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xd4 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xd5 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xd6 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xd7 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+xd8 db db 0 0 sky130_fd_pr__nfet_01v8 l=12 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+
+* measure mode
+ven ens 0 {vdd}
+rcore ens core_en 1k
+rsense ens sense_on 1k
+
+* code inputs, set per code below
+vc0 c0s 0 dc 0
+vc1 c1s 0 dc 0
+vc2 c2s 0 dc 0
+vc3 c3s 0 dc 0
+vc4 c4s 0 dc 0
+vc5 c5s 0 dc 0
+rc0 c0s c0 1k
+rc1 c1s c1 1k
+rc2 c2s c2 1k
+rc3 c3s c3 1k
+rc4 c4s c4 1k
+rc5 c5s c5 1k
+rxu xu 0 1k
+
+xcore vdd 0 nb pb core_en sense_on out_s out_t lesam_core
+xdac vdd 0 db c0 c1 c2 c3 c4 c5 xu fin_s fin_t lesam_trimdac
+xlpfs out_s fin_s vout 0 lesam_lpf
+xlpft out_t fin_t vrep 0 lesam_lpf
+cadcs vout 0 1p
+ccmps vout 0 0.3p
+cadct vrep 0 1p
+ccmpt vrep 0 0.3p
+
+* Return ratio of each shunt M3: an ac test current replaces its channel current and a
+* VCCS cancels its gm, fed through a 0.16 Hz high-pass so that the DC point is untouched.
+iinjs out_s xcore.foot_s dc 0 ac 0
+escopy hps 0 xcore.y_s xcore.foot_s 1
+chps hps hps2 1
+rhps hps2 0 1
+gcans out_s xcore.foot_s hps2 0 0
+iinjt out_t xcore.foot_t dc 0 ac 0
+etcopy hpt 0 xcore.y_t xcore.foot_t 1
+chpt hpt hpt2 1
+rhpt hpt2 0 1
+gcant out_t xcore.foot_t hpt2 0 0
+
+.control
+save xcore.y_s xcore.foot_s xcore.y_t xcore.foot_t v(vdd)
+op
+let supply = v(vdd)
+set first = $curplot
+setplot new
+set store = $curplot
+let vd = {$first}.supply
+let codes = ( 0 32 63 )
+let margin = vector(6)
+let crossing = vector(6)
+let worst = 360
+
+let point = 0
+while point < 3
+  let code = codes[point]
+  let bit = 0
+  while bit < 6
+    let level = vd * (code - 2 * floor(code / 2))
+    alter vc$&bit dc = $&level
+    let code = floor(code / 2)
+    let bit = bit + 1
+  end
+  op
+  let {$store}.gms = @m.xcore.xm3s.msky130_fd_pr__nfet_01v8[gm]
+  let {$store}.gmt = @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[gm]
+  setplot $store
+
+  foreach branch s t
+    if $branch eq s
+      let gain_s = -gms
+      alter gcans gain = $&gain_s
+      alter gcant gain = 0
+      alter @iinjs[acmag] = 1
+      alter @iinjt[acmag] = 0
+    else
+      let gain_t = -gmt
+      alter gcant gain = $&gain_t
+      alter gcans gain = 0
+      alter @iinjt[acmag] = 1
+      alter @iinjs[acmag] = 0
+    end
+    ac dec 40 100 1g
+    if $branch eq s
+      let loop = -{$store}.gms * (v(xcore.y_s) - v(xcore.foot_s))
+    else
+      let loop = -{$store}.gmt * (v(xcore.y_t) - v(xcore.foot_t))
+    end
+    let loop_db = db(loop)
+    let phase = 180 + 180 / pi * cph(loop)
+    let fc = -1
+    meas ac fc when loop_db=0 fall=1
+    let pm = -999
+    if fc > 0
+      meas ac pm find phase at=fc
+    end
+    let index = 2 * {$store}.point
+    if $branch eq t
+      let index = index + 1
+    end
+    let {$store}.margin[index] = pm
+    let {$store}.crossing[index] = fc
+    setplot $store
+  end
+  let point = point + 1
+end
+
+let pm_sense_code0_deg = margin[0]
+let pm_twin_code0_deg = margin[1]
+let pm_sense_code32_deg = margin[2]
+let pm_twin_code32_deg = margin[3]
+let pm_sense_code63_deg = margin[4]
+let pm_twin_code63_deg = margin[5]
+let fc_min_mhz = vecmin(crossing) / 1e6
+let fc_max_mhz = vecmax(crossing) / 1e6
+let phase_margin_deg = vecmin(margin)
+print pm_sense_code0_deg pm_twin_code0_deg pm_sense_code32_deg pm_twin_code32_deg pm_sense_code63_deg pm_twin_code63_deg
+print fc_min_mhz fc_max_mhz phase_margin_deg
+.endc
+.end
