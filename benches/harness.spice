@@ -4,7 +4,7 @@ vclk clk_src 0 pulse(0 {vdd} {t_clk/4} {t_edge} {t_edge} {t_clk/2-t_edge} {t_clk
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd})
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+t_edge} {vdd})
 vtrim trim_src 0 pwl(0 0 {t_trim} 0 {t_trim+t_edge} {vdd})
-vstress stress_src 0 {vdd*stress_en}
+vstress stress_src 0 pwl(0 0 {t_stress} 0 {t_stress+t_edge} {vdd})
 vcin0 cin0_src 0 {vdd*(floor(code_in/1)-2*floor(code_in/2))}
 vcin1 cin1_src 0 {vdd*(floor(code_in/2)-2*floor(code_in/4))}
 vcin2 cin2_src 0 {vdd*(floor(code_in/4)-2*floor(code_in/8))}
