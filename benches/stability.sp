@@ -47,15 +47,17 @@ cadct vrep 0 1p
 ccmpt vrep 0 0.3p
 
 * Return ratio of each shunt M3: an ac test current replaces its channel current and a
-* VCCS cancels its gm, fed through a 0.16 Hz high-pass so that the DC point is untouched.
+* VCCS cancels its gm, fed through a 0.2 mHz high-pass so that the DC point is untouched.
+* The cancellation is exact only to the model's reported gm, so the ratio is trusted near
+* the crossing, where the loop gain is small, and the phase is read there.
 iinjs out_s xcore.foot_s dc 0 ac 0
 escopy hps 0 xcore.y_s xcore.foot_s 1
-chps hps hps2 1
+chps hps hps2 1k
 rhps hps2 0 1
 gcans out_s xcore.foot_s hps2 0 0
 iinjt out_t xcore.foot_t dc 0 ac 0
 etcopy hpt 0 xcore.y_t xcore.foot_t 1
-chpt hpt hpt2 1
+chpt hpt hpt2 1k
 rhpt hpt2 0 1
 gcant out_t xcore.foot_t hpt2 0 0
 
@@ -67,10 +69,11 @@ set first = $curplot
 setplot new
 set store = $curplot
 let vd = {$first}.supply
-let codes = ( 0 32 63 )
+compose codes values 0 32 63
 let margin = vector(6)
 let crossing = vector(6)
-let worst = 360
+let gms = 0
+let gmt = 0
 
 let point = 0
 while point < 3
@@ -87,8 +90,8 @@ while point < 3
   let {$store}.gmt = @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[gm]
   setplot $store
 
-  foreach branch s t
-    if $branch eq s
+  foreach side 0 1
+    if $side = 0
       let gain_s = -gms
       alter gcans gain = $&gain_s
       alter gcant gain = 0
@@ -101,22 +104,29 @@ while point < 3
       alter @iinjt[acmag] = 1
       alter @iinjs[acmag] = 0
     end
-    ac dec 40 100 1g
-    if $branch eq s
+    ac dec 40 1 1g
+    if $side = 0
       let loop = -{$store}.gms * (v(xcore.y_s) - v(xcore.foot_s))
     else
       let loop = -{$store}.gmt * (v(xcore.y_t) - v(xcore.foot_t))
     end
     let loop_db = db(loop)
-    let phase = 180 + 180 / pi * cph(loop)
+    let phase = 180 / pi * ph(loop)
     let fc = -1
-    meas ac fc when loop_db=0 fall=1
+    meas ac fc when loop_db=0 fall=last
     let pm = -999
     if fc > 0
-      meas ac pm find phase at=fc
+      let lag = 1000
+      meas ac lag find phase at=fc
+      if lag < 999
+        let pm = 180 + lag
+        if lag > 0
+          let pm = lag - 180
+        end
+      end
     end
     let index = 2 * {$store}.point
-    if $branch eq t
+    if $side = 1
       let index = index + 1
     end
     let {$store}.margin[index] = pm
