@@ -7,10 +7,10 @@ lesam current: stress, relaxed and burst supply current, stress bias of the sens
 vsup vdd 0 {vdd}
 
 .control
-save v(vdd) i(vsup) v(xdut.out_s) v(xdut.xcore.gs)
+save v(vdd) i(vsup) v(xdut.out_s) v(xdut.xcore.gate_s)
 tran 10n 190u
 let isup = -i(vsup)
-let sense_vsg = v(xdut.out_s) - v(xdut.xcore.gs)
+let sense_vsg = v(xdut.out_s) - v(xdut.xcore.gate_s)
 meas tran relaxed_a avg isup from=10u to=19u
 meas tran relaxed_vsg avg sense_vsg from=10u to=19u
 meas tran stress_a avg isup from=30u to=39u
