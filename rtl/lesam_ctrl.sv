@@ -1,0 +1,99 @@
+`timescale 1ns / 1ps
+
+module lesam_ctrl #(
+    parameter int SETTLE_CYCLES = 80,
+    parameter int STEP_CYCLES = 32,
+    parameter int STROBE_CYCLE = 30
+) (
+    input  logic [11:0] in,
+    output logic [16:0] out
+);
+
+  localparam int StepWidth = $clog2(STEP_CYCLES);
+
+  logic clk, en, rst_n, trim_start, stress_en, cmp;
+  logic [5:0] code_in;
+  assign {clk, en, rst_n, trim_start, stress_en, cmp, code_in} = in;
+
+  // EN low acts like reset, so an abort holds even with the clock stopped
+  logic clear_n;
+  assign clear_n = rst_n & en;
+
+  // settle count
+  logic [6:0] settle;
+  logic core_en;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      settle  <= '0;
+      core_en <= 1'b0;
+    end else if (!core_en) begin
+      settle  <= settle + 7'd1;
+      core_en <= (settle == 7'(SETTLE_CYCLES - 1));
+    end
+  end
+
+  // trim start edge
+  // The history resets to 1, so a TRIM_START already high at enable is not an edge.
+  logic start_last, start_pending, busy, launch;
+  wire  start_edge = trim_start & ~start_last;
+  assign launch = core_en & ~busy & (start_pending | start_edge);
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      start_last    <= 1'b1;
+      start_pending <= 1'b0;
+    end else begin
+      start_last <= trim_start;
+      if (launch) start_pending <= 1'b0;
+      else if (start_edge && !busy) start_pending <= 1'b1;
+    end
+  end
+
+  // successive approximation
+  logic [StepWidth-1:0] cycle;
+  logic [2:0] bit_index;
+  logic [5:0] code;
+  logic searched, strobe, done;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      busy      <= 1'b0;
+      done      <= 1'b0;
+      searched  <= 1'b0;
+      strobe    <= 1'b0;
+      cycle     <= '0;
+      bit_index <= '0;
+      code      <= '0;
+    end else if (launch) begin
+      busy      <= 1'b1;
+      done      <= 1'b0;
+      searched  <= 1'b1;
+      cycle     <= '0;
+      bit_index <= 3'd5;
+      code      <= 6'b100000;
+    end else if (busy) begin
+      cycle  <= (cycle == StepWidth'(STEP_CYCLES - 1)) ? '0 : cycle + 1'b1;
+      strobe <= (cycle == StepWidth'(STROBE_CYCLE - 1));
+
+      // Q is read in the cycle after the strobe, at the step's last edge
+      if (cycle == StepWidth'(STEP_CYCLES - 1)) begin
+        if (cmp) code[bit_index] <= 1'b0;
+        if (bit_index == 3'd0) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+        end else begin
+          bit_index <= bit_index - 3'd1;
+          code[bit_index-3'd1] <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // outputs
+  logic [5:0] code_applied;
+  assign code_applied = searched ? code : code_in;
+
+  assign out = {core_en, core_en | stress_en, busy, strobe, done, code_applied, code};
+
+endmodule

@@ -1,0 +1,53 @@
+* lesam_ctrl: SystemVerilog control logic run by d_cosim (Icarus)
+
+.subckt lesam_ctrl VDD VSS CLK EN RST_N TRIM_START STRESS_EN CMP
++ CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5
++ CORE_EN SENSE_ON C0 C1 C2 C3 C4 C5 XU CMP_CLK
++ CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 CODE_OUT5 DONE
+
+* input bridges
+* A single threshold at half the supply avoids an unknown state mid-edge, which the logic
+* would count as a second clock edge.
+ainput [%vd(CLK VSS) %vd(EN VSS) %vd(RST_N VSS) %vd(TRIM_START VSS) %vd(STRESS_EN VSS) %vd(CMP VSS)
++ %vd(CODE_IN5 VSS) %vd(CODE_IN4 VSS) %vd(CODE_IN3 VSS) %vd(CODE_IN2 VSS) %vd(CODE_IN1 VSS) %vd(CODE_IN0 VSS)]
++ [d_clk d_en d_rst_n d_trim_start d_stress_en d_cmp
++ d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0] lesam_ctrl_input
+.model lesam_ctrl_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+
+* logic
+* The most significant bit of each vector is the first node of its list.
+alogic [d_clk d_en d_rst_n d_trim_start d_stress_en d_cmp
++ d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0]
++ [d_core_en d_sense_on d_xu d_cmp_clk d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_code_out5 d_code_out4 d_code_out3 d_code_out2 d_code_out1 d_code_out0] lesam_ctrl_logic
+.model lesam_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/lesam_ctrl.vvp"]
+
+* output bridges
+* A 2 ns ramp stands in for the flop's own edge and keeps the time step reasonable,
+* and the buffer behind it sets the real edge.
+aoutput [d_core_en d_sense_on d_xu d_cmp_clk d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_code_out5 d_code_out4 d_code_out3 d_code_out2 d_code_out1 d_code_out0]
++ [core_en_l sense_on_l xu_l cmp_clk_l done_l c5_l c4_l c3_l c2_l c1_l c0_l
++ code_out5_l code_out4_l code_out3_l code_out2_l code_out1_l code_out0_l] lesam_ctrl_output
+.model lesam_ctrl_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
+
+* output buffers
+xcore_en core_en_l VSS VSS VDD VDD CORE_EN sky130_fd_sc_hd__buf_2
+xsense_on sense_on_l VSS VSS VDD VDD SENSE_ON sky130_fd_sc_hd__buf_2
+xxu xu_l VSS VSS VDD VDD XU sky130_fd_sc_hd__buf_2
+xcmp_clk cmp_clk_l VSS VSS VDD VDD CMP_CLK sky130_fd_sc_hd__buf_2
+xdone done_l VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
+xc0 c0_l VSS VSS VDD VDD C0 sky130_fd_sc_hd__buf_2
+xc1 c1_l VSS VSS VDD VDD C1 sky130_fd_sc_hd__buf_2
+xc2 c2_l VSS VSS VDD VDD C2 sky130_fd_sc_hd__buf_2
+xc3 c3_l VSS VSS VDD VDD C3 sky130_fd_sc_hd__buf_2
+xc4 c4_l VSS VSS VDD VDD C4 sky130_fd_sc_hd__buf_2
+xc5 c5_l VSS VSS VDD VDD C5 sky130_fd_sc_hd__buf_2
+xcode_out0 code_out0_l VSS VSS VDD VDD CODE_OUT0 sky130_fd_sc_hd__buf_2
+xcode_out1 code_out1_l VSS VSS VDD VDD CODE_OUT1 sky130_fd_sc_hd__buf_2
+xcode_out2 code_out2_l VSS VSS VDD VDD CODE_OUT2 sky130_fd_sc_hd__buf_2
+xcode_out3 code_out3_l VSS VSS VDD VDD CODE_OUT3 sky130_fd_sc_hd__buf_2
+xcode_out4 code_out4_l VSS VSS VDD VDD CODE_OUT4 sky130_fd_sc_hd__buf_2
+xcode_out5 code_out5_l VSS VSS VDD VDD CODE_OUT5 sky130_fd_sc_hd__buf_2
+
+.ends lesam_ctrl
