@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl main test clean
+.PHONY: all netlists ctrl logic main test clean
 
 all: netlists ctrl
 
@@ -31,3 +31,10 @@ build/ctrl/lesam_ctrl.vvp: rtl/lesam_ctrl.sv
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+logic: build/tb/lesam_ctrl_tb.vvp
+	vvp -n build/tb/lesam_ctrl_tb.vvp
+
+build/tb/lesam_ctrl_tb.vvp: rtl/lesam_ctrl.sv tb/lesam_ctrl_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -o $@ $^
