@@ -21,6 +21,7 @@ set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+set xtrtol=7
 """
 FAILURE = re.compile(
     r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|singular matrix"
@@ -111,11 +112,12 @@ def sense_fingers(subckt, net):
 def find_finger_devices(deck_text, netlist_text, cell, net, includes=()):
     """ngspice device paths of every sense finger reachable from the deck's top level."""
     subckts, _ = parse_netlist(netlist_text, "netlist")
-    for path in includes:
-        extra, _ = parse_netlist(Path(path).read_text(), path)
-        subckts.update(extra)
     deck_subckts, top = parse_netlist(deck_text, "deck")
     subckts.update(deck_subckts)
+    for path in includes:
+        extra, extra_top = parse_netlist(Path(path).read_text(), path)
+        subckts.update(extra)
+        top += extra_top
     cell, net = cell.lower(), net.lower()
     if cell not in subckts:
         raise AgingError(f"no subcircuit {cell} in the netlist")

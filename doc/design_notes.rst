@@ -85,3 +85,60 @@ analysis to the next is copied into the ``const`` plot (or kept in a ``set``
 variable). In Icarus a flop whose asynchronous clear is low from time zero
 stays unknown, so the logic testbench starts its inputs unknown and then
 drives them.
+
+Non-overlap gap spread over corners
+-----------------------------------
+
+The first non-overlap generator gave a 12.4 ns gap at slow and 6.1 ns at
+fast, a ratio that no sizing fits into 5 to 10 ns (``blk_nonoverlap``). The
+trip point of the inverter after each RC delay followed the threshold of
+pfet_01v8 over corners. A pfet_01v8_lvt pull-up in that inverter brings the
+ratio to 1.40, and with the RC rescaled the gap is 6.5 to 9.1 ns.
+
+Reference current moved with the supply
+---------------------------------------
+
+Without cascodes the loop gave 7.4 nA and moved with VDD, because at
+L = 4 um in weak inversion the nfet's DIBL is about 13 %/V and the lvt pfet's
+channel-length modulation about 12 %/V. The mirror pair and the 4x nfet are
+now cascoded from PC and NC.
+
+Slow loop settling
+------------------
+
+With a 1 pF holding capacitor on the switched-capacitor node the loop took
+more than 45 us to settle (``blk_bias``), since that node's resistance is
+n UT / I0, about 7 MOhm, and PG carried 25 loop units. The holding capacitor
+was removed, the loop unit narrowed to W/L = 1/4, and the secondary feeds
+were moved to stacks at 4 I0. Settling to 1% now takes 27 to 36 us, inside
+the 40 us settle count, with a time constant of about 8 us.
+
+Start-up kick stuck on at the fast corner
+-----------------------------------------
+
+The start-up pull-up, a pfet_01v8 0.42/20 gated from NB, carried 320 nA at
+ff and 70 C, more than the 100 nA NB sink that should turn it off. I0 rose to
+11.5 nA and NB to 419 nA (``startup``). The pull-up is now two devices in
+series gated from NC, which gives 13 nA at fast and almost none at slow.
+
+Reference current above the plan
+--------------------------------
+
+I0 is 5.9 to 6.6 nA instead of the planned 4.7 nA, because the kit's nfet
+has a weak-inversion slope n of about 1.6 rather than 1.3, so n UT ln 4 is
+about 59 mV across the 10 MOhm. NB and PB are set by their mirror ratios to
+their table values, but the DAC unit follows I0 at about 23 nA, so the trim
+step is about 20% above 1.25 mV. This is left as it is in the first cut; the
+trim range grows with it and the half-step residual stays inside its budget.
+
+Whole-circuit transient time
+----------------------------
+
+A 160 us whole-circuit transient first took 432 s at tt. ngspice lowers
+trtol to 1 whenever the deck holds an XSPICE device, and the d_cosim bridges
+are such devices, so every clock edge of the switched-capacitor resistor was
+resolved with about twice the time points that trtol = 7 needs. The
+configuration now sets ``xtrtol=7``; a 60 us run went from 149 s to 93 s
+with the reading unchanged to 1 uV. Device bypass (``bypass=1``) was tried
+and dropped: it made another 30% faster but added up to 1 mV of numerical
+ripple at VOUT.

@@ -105,3 +105,10 @@ def test_spice_numbers():
     assert aging.spice_number("30mV") == pytest.approx(0.030)
     with pytest.raises(aging.AgingError):
         aging.spice_number("thirty")
+
+
+def test_top_instance_in_included_file(tmp_path):
+    result, figures = run_deck(tmp_path, "included_top.sp")
+    assert result.returncode == 0, result.stderr
+    assert figures["age_fingers"] == [2]
+    assert figures["age_delvto_0"] == [pytest.approx(-0.030)]
