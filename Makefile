@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl logic main test clean
+.PHONY: all setup netlists ctrl logic main test clean
 
 all: netlists ctrl
 
@@ -29,7 +29,13 @@ build/ctrl/lesam_ctrl.vvp: rtl/lesam_ctrl.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -o $@ $<
 
-test: all
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+main: setup all
+	signoff sim signoff/lesam.toml function --corner tt
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 logic: build/tb/lesam_ctrl_tb.vvp

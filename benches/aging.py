@@ -25,9 +25,10 @@ set xtrtol=7
 """
 FAILURE = re.compile(
     r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|singular matrix"
-    r"|no such vector|no such device|could not find|is not available|\bfailed\b",
+    r"|no such vector|no such device|could not find|is not available|\bfailed\b|mismatched|cannot open",
     re.IGNORECASE,
 )
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -109,15 +110,11 @@ def sense_fingers(subckt, net):
     return fingers
 
 
-def find_finger_devices(deck_text, netlist_text, cell, net, includes=()):
+def find_finger_devices(deck_text, netlist_text, cell, net):
     """ngspice device paths of every sense finger reachable from the deck's top level."""
     subckts, _ = parse_netlist(netlist_text, "netlist")
     deck_subckts, top = parse_netlist(deck_text, "deck")
     subckts.update(deck_subckts)
-    for path in includes:
-        extra, extra_top = parse_netlist(Path(path).read_text(), path)
-        subckts.update(extra)
-        top += extra_top
     cell, net = cell.lower(), net.lower()
     if cell not in subckts:
         raise AgingError(f"no subcircuit {cell} in the netlist")
@@ -143,9 +140,31 @@ def find_finger_devices(deck_text, netlist_text, cell, net, includes=()):
     return devices
 
 
-def expand(deck_text, devices, substitutions):
+def substitute(text, substitutions):
     for key, value in substitutions.items():
-        deck_text = deck_text.replace(key, value)
+        text = text.replace(key, value)
+    return text
+
+
+def inline_includes(deck_text, substitutions, keep):
+    """Inline the deck's own includes, so that $ROOT inside them (a d_cosim path) is replaced too."""
+    out = []
+    for line in deck_text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            name = substitute(match.group(1), substitutions)
+            if name not in keep:
+                if not Path(name).is_file():
+                    raise AgingError(f"no file {name} to include")
+                out.append(f"* {name}")
+                out.append(substitute(Path(name).read_text(), substitutions))
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def expand(deck_text, devices, substitutions):
+    deck_text = substitute(deck_text, substitutions)
     record = [f"let age_delvto0_{index} = @{device}[delvto]" for index, device in enumerate(devices)]
     out = []
     recorded = False
@@ -179,14 +198,8 @@ def run(deck, workdir, cell, net, substitutions, timeout):
     netlist = substitutions.get("$SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise AgingError(f"no netlist at {netlist!r} (SIGNOFF_NETLIST)")
-    includes = []
-    for match in re.finditer(r"^\s*\.include\s+\"?([^\"\s]+)", deck_text, re.IGNORECASE | re.MULTILINE):
-        name = match.group(1)
-        for key, value in substitutions.items():
-            name = name.replace(key, value)
-        if name != netlist and not name.endswith("header.spice") and Path(name).is_file():
-            includes.append(name)
-    devices = find_finger_devices(deck_text, Path(netlist).read_text(), cell, net, includes)
+    deck_text = inline_includes(deck_text, substitutions, keep={netlist, substitutions.get("$SIGNOFF_HEADER")})
+    devices = find_finger_devices(deck_text, Path(netlist).read_text(), cell, net)
     expanded = expand(deck_text, devices, substitutions)
 
     workdir = Path(workdir)

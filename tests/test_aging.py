@@ -42,9 +42,10 @@ def run_deck(tmp_path, deck, netlist="follower.spice", mismatch=0):
 
 
 def test_two_fingers_found_by_net():
-    deck = (CASES / "shift.sp").read_text()
-    devices = aging.find_finger_devices(deck, (CASES / "follower.spice").read_text(), "lesam_core", "OUT_S",
-                                        [CASES / "wrap.spice"])
+    netlist = str(CASES / "follower.spice")
+    substitutions = {"$ROOT": str(ROOT), "$SIGNOFF_HEADER": "header.spice", "$SIGNOFF_NETLIST": netlist}
+    deck = aging.inline_includes((CASES / "shift.sp").read_text(), substitutions, keep={"header.spice", netlist})
+    devices = aging.find_finger_devices(deck, (CASES / "follower.spice").read_text(), "lesam_core", "OUT_S")
     assert devices == ["m.xdut.xcore.xms1.msky130_fd_pr__pfet_01v8", "m.xdut.xcore.xms2.msky130_fd_pr__pfet_01v8"]
 
 
