@@ -163,8 +163,39 @@ def inline_includes(deck_text, substitutions, keep):
     return "\n".join(out) + "\n"
 
 
-def expand(deck_text, devices, substitutions):
-    deck_text = substitute(deck_text, substitutions)
+def set_params(deck_text, values):
+    """Rewrite NAME=VALUE in the deck's own .param lines; a name that is not there is an error."""
+    lines = deck_text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s]+", re.IGNORECASE)
+        hits = 0
+        for index, line in enumerate(lines):
+            if line.lstrip().lower().startswith(".param"):
+                lines[index], count = pattern.subn(f"{name}={value}", line)
+                hits += count
+        if hits == 0:
+            raise AgingError(f"no .param {name} in the deck to set")
+    return "\n".join(lines) + "\n"
+
+
+def param_value(deck_text, name):
+    match = None
+    for line in deck_text.splitlines():
+        if line.lstrip().lower().startswith(".param"):
+            match = re.search(rf"(?<![\w.]){re.escape(name)}\s*=\s*([^\s]+)", line, re.IGNORECASE) or match
+    if not match:
+        raise AgingError(f"shift {name!r} is neither a number nor a .param of the deck")
+    return spice_number(match.group(1))
+
+
+def shift_value(deck_text, token):
+    try:
+        return spice_number(token)
+    except AgingError:
+        return param_value(deck_text, token)
+
+
+def expand(deck_text, devices):
     record = [f"let age_delvto0_{index} = @{device}[delvto]" for index, device in enumerate(devices)]
     out = []
     recorded = False
@@ -174,7 +205,7 @@ def expand(deck_text, devices, substitutions):
             if not recorded:
                 raise AgingError("an *@age directive stands outside the .control section")
             if directive[1:2] == ["shift"] and len(directive) == 3:
-                shift = spice_number(directive[2])
+                shift = shift_value(deck_text, directive[2])
                 for index, device in enumerate(devices):
                     out.append(f"alter @{device}[delvto] = age_delvto0_{index} - {shift!r}")
             elif directive[1:] == ["print"]:
@@ -193,19 +224,30 @@ def expand(deck_text, devices, substitutions):
     return "\n".join(out) + "\n"
 
 
-def run(deck, workdir, cell, net, substitutions, timeout):
-    deck_text = Path(deck).read_text()
+def environment():
+    substitutions = {
+        "$SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""),
+        "$SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
+        "$ROOT": os.getcwd(),
+    }
+    return substitutions, Path(os.environ.get("SIGNOFF_DIR") or "build/aging")
+
+
+def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None):
     netlist = substitutions.get("$SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise AgingError(f"no netlist at {netlist!r} (SIGNOFF_NETLIST)")
+    deck_text = substitute(Path(deck).read_text(), substitutions)
     deck_text = inline_includes(deck_text, substitutions, keep={netlist, substitutions.get("$SIGNOFF_HEADER")})
+    if params:
+        deck_text = set_params(deck_text, params)
     devices = find_finger_devices(deck_text, Path(netlist).read_text(), cell, net)
-    expanded = expand(deck_text, devices, substitutions)
+    expanded = expand(deck_text, devices)
 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    run_deck = workdir / (Path(deck).stem + ".aged.sp")
+    run_deck = workdir / f"{tag or Path(deck).stem}.aged.sp"
     run_deck.write_text(expanded)
     try:
         result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=workdir, capture_output=True,
@@ -213,10 +255,24 @@ def run(deck, workdir, cell, net, substitutions, timeout):
     except subprocess.TimeoutExpired:
         raise AgingError(f"ngspice ran past {timeout} s")
     log = result.stdout + result.stderr
-    (workdir / (Path(deck).stem + ".aged.log")).write_text(log)
+    run_deck.with_suffix(".log").write_text(log)
     failures = [line for line in log.splitlines() if FAILURE.search(line)]
     figures = [f"{m.group(1)} = {m.group(2)}" for m in map(FIGURE.match, result.stdout.splitlines()) if m]
     return result.returncode, failures, figures, devices
+
+
+def simulate(deck, params=None, tag=None, cell="lesam_core", net="OUT_S", timeout=1800):
+    """One deck in one ngspice process; its figures by name, or AgingError on any failure."""
+    substitutions, workdir = environment()
+    code, failures, lines, devices = run(deck, workdir, cell, net, substitutions, timeout, params, tag)
+    if code != 0 or failures:
+        detail = "; ".join(line.strip() for line in failures[:5])
+        raise AgingError(f"{tag or deck}: simulation failed (exit {code}): {detail}")
+    figures = {}
+    for line in lines:
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
 
 
 def main(argv=None):
@@ -224,18 +280,20 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--cell", default="lesam_core")
     parser.add_argument("--net", default="OUT_S")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="rewrite a .param of the deck before the run")
     parser.add_argument("--timeout", type=float, default=1800)
     args = parser.parse_args(argv)
 
-    root = os.environ.get("SIGNOFF_ROOT", os.getcwd())
-    substitutions = {
-        "$SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""),
-        "$SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
-        "$ROOT": root,
-    }
-    workdir = os.environ.get("SIGNOFF_DIR") or "build/aging"
+    substitutions, workdir = environment()
     try:
-        code, failures, figures, devices = run(args.deck, workdir, args.cell, args.net, substitutions, args.timeout)
+        params = dict(item.split("=", 1) for item in args.set)
+    except ValueError:
+        print("aging: --set takes NAME=VALUE", file=sys.stderr)
+        return 2
+    try:
+        code, failures, figures, devices = run(args.deck, workdir, args.cell, args.net, substitutions,
+                                               args.timeout, params)
     except AgingError as error:
         print(f"aging: {error}", file=sys.stderr)
         return 2

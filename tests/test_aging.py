@@ -113,3 +113,19 @@ def test_top_instance_in_included_file(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["age_fingers"] == [2]
     assert figures["age_delvto_0"] == [pytest.approx(-0.030)]
+
+
+def test_set_params_rewrites_only_the_named_parameter():
+    deck = ".param t_en=2u code_in=32 xcode_in=5\nv1 a 0 {code_in}\n.control\n.endc\n"
+    out = aging.set_params(deck, {"code_in": 21})
+    assert ".param t_en=2u code_in=21 xcode_in=5" in out
+    with pytest.raises(aging.AgingError, match="no .param vdd"):
+        aging.set_params(deck, {"vdd": 1.62})
+
+
+def test_shift_taken_from_a_deck_parameter():
+    deck = ".param shift=30m\n.control\n*@age shift shift\nop\n.endc\n"
+    out = aging.expand(deck, ["m.x1.xms1.msky130_fd_pr__pfet_01v8"])
+    assert "alter @m.x1.xms1.msky130_fd_pr__pfet_01v8[delvto] = age_delvto0_0 - 0.03" in out
+    with pytest.raises(aging.AgingError, match="neither a number"):
+        aging.expand(deck.replace("shift=30m", "other=1"), ["m.x1.xms1.msky130_fd_pr__pfet_01v8"])

@@ -1,4 +1,4 @@
-lesam function: trim at zero shift, then re-enable with the stored code and a 30 mV shift
+lesam function, production trim with the sense device unstressed
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/lesam_ctrl.spice
@@ -10,11 +10,9 @@ vsup vdd 0 {vdd}
 
 .control
 save v(vout) v(vrep) v(done) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5)
-
-* production trim, sense unstressed
 *@age shift 0
 tran 10n 150u
-meas tran done_us when v(done)=0.6 rise=1
+meas tran done_at when v(done)=0.6 rise=1
 meas tran b0 find v(code_out0) at=148u
 meas tran b1 find v(code_out1) at=148u
 meas tran b2 find v(code_out2) at=148u
@@ -24,23 +22,8 @@ meas tran b5 find v(code_out5) at=148u
 meas tran trim_vout avg v(vout) from=144u to=149u
 meas tran trim_vrep avg v(vrep) from=144u to=149u
 let code = (b0 gt 0.6) + 2*(b1 gt 0.6) + 4*(b2 gt 0.6) + 8*(b3 gt 0.6) + 16*(b4 gt 0.6) + 32*(b5 gt 0.6)
-let trim_residual_mv = 1000*(trim_vout - trim_vrep)
-let search_done_us = done_us*1e6
-print code trim_residual_mv search_done_us
-set trim_plot = $curplot
-setplot const
-let stored_code = {$trim_plot}.code
-
-* aged, stored code applied at a fresh enable
-alterparam code_in = $&stored_code
-alterparam t_trim = 1
-reset
-*@age shift 30m
-tran 10n 162u
-meas tran aged_vout avg v(vout) from=152u to=162u
-meas tran aged_vrep avg v(vrep) from=152u to=162u
-let reading_mv = 1000*(aged_vout - aged_vrep)
-*@age print
-print reading_mv
+let residual_mv = 1000*(trim_vout - trim_vrep)
+let done_us = 1e6*done_at
+print code residual_mv done_us
 .endc
 .end

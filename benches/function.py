@@ -1,0 +1,28 @@
+#!/usr/bin/env python3
+"""Trim at zero shift, then a fresh enable with CODE_OUT carried to CODE_IN and a 30 mV shift."""
+
+import sys
+
+from aging import AgingError, simulate
+
+
+def main():
+    try:
+        trim = simulate("benches/function_trim.sp", tag="trim")
+        code = int(round(trim["code"]))
+        read = simulate("benches/function_read.sp", {"code_in": code, "shift": "30m"}, tag="read")
+    except AgingError as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    print(f"stored_code = {code}")
+    print(f"trim_residual_mv = {trim['residual_mv']:.6g}")
+    print(f"trim_done_us = {trim['done_us']:.6g}")
+    for name in sorted(read):
+        if name.startswith("age_delvto"):
+            print(f"{name} = {read[name]:.6g}")
+    print(f"reading_mv = {read['reading_mv']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+"""Reading change for a 30 mV sense shift, from two runs at one code."""
+
+import sys
+
+from aging import AgingError, simulate
+
+
+def main():
+    try:
+        fresh = simulate("benches/gain.sp", {"shift": 0}, tag="fresh")
+        aged = simulate("benches/gain.sp", {"shift": "30m"}, tag="aged")
+    except AgingError as error:
+        print(f"gain: {error}", file=sys.stderr)
+        return 1
+    for name in sorted(aged):
+        if name.startswith("age_delvto"):
+            print(f"{name} = {aged[name]:.6g}")
+    print(f"fresh_mv = {fresh['reading_mv']:.6g}")
+    print(f"aged_mv = {aged['reading_mv']:.6g}")
+    print(f"delta_mv = {aged['reading_mv'] - fresh['reading_mv']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+# LESAM
+
+LESAM is a threshold-voltage aging monitor IP for SKY130, designed at transistor level. It reports the NBTI drift of a stressed pfet_01v8 sense device against an unstressed twin as an analog voltage, VOUT minus VREP, with a gain of one. Each device sits in a flipped-voltage-follower (FVF) extractor biased by a self-biased loop whose reference current is set by a switched-capacitor resistor of 10 MOhm (50 fF at 2 MHz). A 6-bit trim current DAC nulls the offset between the two paths. The trim code is found once at production test by a StrongARM comparator and a SystemVerilog SAR, stored off-block, and applied through pins at every enable. Between bursts the sense device sits under DC NBTI stress once STRESS_EN is raised, and the twin is relaxed.
+
+```
+ CLK ──► nonoverlap ──P1/P2──► screq (50 fF) ═══ bias ──NB/PB/DB──┬────────────┬────────────┐
+ EN  ──►                                                          ▼            ▼            │
+                                        ┌─ core: sense FVF ─ OUT_S ─R_T─ FIN_S ─ lpf ─┬─► VOUT
+                                        │                            │                 │
+                                        │                          trimdac        strongarm ─► ctrl (SV)
+                                        │                            │                 │          │
+                                        └─ core: twin FVF ── OUT_T ─R_T─ FIN_T ─ lpf ─┴─► VREP    ├─► CODE_OUT, DONE
+                                                                                                  │
+ TRIM_START, STRESS_EN, CODE_IN, RST_N ──────────────────────────────────────────► ctrl ─CODE─► trimdac
+                                                                                   ctrl ─CORE_EN, SENSE_ON─► core
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind (the tools below are part of that machine):
+
+| command | what it does |
+|---|---|
+| `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
+| `make test` | the same set-up, then the project's own tests (`pytest`), as `.ci/run` calls it |
+
+`.ci/run` installs what it uses, builds everything from source, runs `signoff run signoff/lesam.toml` whole, prints `signoff/pending`, and runs `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 with d_cosim | every bench; the logic runs in it through Icarus |
+| xschem | leaf-cell schematics, netlisted by `make` |
+| Icarus Verilog | the logic in d_cosim and its testbench |
+| SKY130 (sky130A under `$PDK_ROOT`) | device models, standard cells |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| CLK | input | 2 MHz clock for the switched-capacitor resistor and the logic; must run while EN is high |
+| EN | input | burst enable: 1 measure, 0 stress |
+| RST_N | input | asynchronous logic reset, active low |
+| TRIM_START | input | a 0-to-1 change while EN is high starts the trim search |
+| STRESS_EN | input | 1 lets the sense device age between bursts; kept at 0 until the trim code is stored |
+| CODE_IN[5:0] | input | stored trim code, applied while EN is high unless a search has run since EN rose |
+| CODE_OUT[5:0] | output | code found by the last search, valid until EN falls |
+| DONE | output | search finished |
+| VOUT | analog output | sense path after the low-pass, about 0.3 MOhm source, for a high-impedance ADC input |
+| VREP | analog output | twin path, same impedance; the reading is VOUT minus VREP |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells, one block a file |
+| `spice/` | the top level (`lesam.spice`) and the logic's d_cosim wrapper |
+| `rtl/`, `tb/` | the logic and its self-checking testbench |
+| `benches/` | ngspice decks, the aging-shift helper and the trim waveform reader |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes |
+| `tests/` | own tests and their cases |
+
+The design review is in `doc/design_review.rst` and the failures met while designing are in `doc/design_notes.rst`. The source papers are "An energy-efficient threshold voltage extractor with the burst-mode operation and extended long-term variations using FVF" (sections 3.1 and 3.2, the switched-capacitor bias, the FVF extractor and the low-pass with replica branch) and "A Simple Circuit to Investigate Threshold Voltage Variation and Its Application in Monitoring NBTI Degradation" (section 2, the stressed and unstressed pair).
