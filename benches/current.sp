@@ -15,11 +15,13 @@ meas tran relaxed_a avg isup from=10u to=19u
 meas tran relaxed_vsg avg sense_vsg from=10u to=19u
 meas tran stress_a avg isup from=30u to=39u
 meas tran stress_vsg_v avg sense_vsg from=30u to=39u
+meas tran supply_v avg v(vdd) from=30u to=39u
 meas tran burst_a avg isup from=100u to=190u
 let relaxed_na = 1e9*relaxed_a
-let relaxed_vsg_v = relaxed_vsg
+let relaxed_vsg_mv = 1000*abs(relaxed_vsg)
 let stress_na = 1e9*stress_a
+let stress_drop_mv = 1000*abs(supply_v - stress_vsg_v)
 let burst_ua = 1e6*burst_a
-print relaxed_na relaxed_vsg_v stress_na stress_vsg_v burst_ua
+print relaxed_na relaxed_vsg_mv stress_na stress_vsg_v stress_drop_mv burst_ua
 .endc
 .end

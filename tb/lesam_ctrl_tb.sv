@@ -219,6 +219,7 @@ module lesam_ctrl_tb;
     en = 1'b1;
     cycles(300);
     check(strobes == start_cycle && xu === 1'b0 && done === 1'b0, "held trim_start starts no search");
+    $display("held_start_strobes = %0d", strobes - start_cycle);
     check(code_applied == code_in, "held trim_start keeps code_in");
     trim_start = 1'b0;
     en = 1'b0;
