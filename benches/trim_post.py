@@ -9,6 +9,9 @@ import numpy as np
 
 COLUMNS = ["vdd", "vout", "vrep", "trim_start", "done", "cmp_clk", "xu", "c0", "c1", "c2", "c3", "c4", "c5"]
 SETTLED_WINDOW = 5e-6
+# the comparator kicks the inputs as its clock rises, so readings are taken this far ahead of the edge
+AHEAD = 100e-9
+LAG_WINDOW = 5e-6
 
 
 class TrimError(Exception):
@@ -57,25 +60,21 @@ def trim_figures(waves):
         raise TrimError("the run ends too soon after DONE to read the settled offset")
 
     # just before each strobe edge, the trial code and its reading
-    before = strobes - 1e-9
+    before = strobes - AHEAD
     trial_codes = [code_at(waves, when, threshold) for when in before]
     trial_xu = [int(np.interp(when, time, waves["xu"]) > threshold) for when in before]
     trial_readings = np.interp(before, time, reading)
+    lags = trial_readings - np.interp(before - LAG_WINDOW, time, reading)
 
     settled = time >= time[-1] - SETTLED_WINDOW
     final_code = code_at(waves, time[-1], threshold)
     final_xu = int(waves["xu"][-1] > threshold)
     final_reading = float(np.mean(reading[settled]))
 
-    # reading = offset + (2 code - 63 - xu) step; each strobe's lag against a fit of the other points
+    # reading = offset + (2 code - 63 - xu) step, for the DAC step of this sample
     units = np.array([2 * c - 63 - x for c, x in zip(trial_codes + [final_code], trial_xu + [final_xu])], float)
     values = np.append(trial_readings, final_reading)
     design = np.column_stack([np.ones_like(units), units])
-    lags = []
-    for index in range(len(trial_readings)):
-        others = np.arange(len(values)) != index
-        (offset, step), *_ = np.linalg.lstsq(design[others], values[others], rcond=None)
-        lags.append(values[index] - (offset + step * units[index]))
     (offset, step), *_ = np.linalg.lstsq(design, values, rcond=None)
 
     figures = {

@@ -65,12 +65,27 @@ def test_offset_sign_is_magnitude_both_ways():
 
 def test_lag_at_a_strobe_is_seen():
     waves, _ = search(offset=3.0e-3)
-    strobes = trim_post.rising_edges(waves["time"], waves["cmp_clk"], VDD / 2)
-    late = (waves["time"] > strobes[1] - 2e-6) & (waves["time"] < strobes[1] + 0.2e-6)
-    waves["vout"] = waves["vout"] + np.where(late, 0.4e-3, 0.0)
+    time = waves["time"]
+    begin = 45e-6 + 16e-6
+    tail = np.where(time >= begin, 2.0e-3 * np.exp(-(time - begin) / 5e-6), 0.0)
+    waves["vout"] = waves["vout"] + tail
     figures = trim_post.trim_figures(waves)
-    assert figures["lag2_mv"] == pytest.approx(0.4, abs=0.1)
-    assert figures["lag_max_mv"] == pytest.approx(abs(figures["lag2_mv"]), abs=1e-9)
+    expected = 2.0 * (np.exp(-14.9 / 5) - np.exp(-9.9 / 5))
+    assert figures["lag2_mv"] == pytest.approx(expected, abs=2e-3)
+    assert figures["lag_max_mv"] == pytest.approx(abs(expected), abs=2e-3)
+    assert abs(figures["lag1_mv"]) < 1e-6
+
+
+def test_kickback_at_the_strobe_edge_is_not_read():
+    waves, _ = search(offset=-4.0e-3)
+    edges = trim_post.rising_edges(waves["time"], waves["cmp_clk"], VDD / 2)
+    kicked = np.zeros_like(waves["time"], dtype=bool)
+    for edge in edges:
+        kicked |= (waves["time"] >= edge - 20e-9) & (waves["time"] < edge + 0.4e-6)
+    waves["vout"] = waves["vout"] - np.where(kicked, 30e-3, 0.0)
+    figures = trim_post.trim_figures(waves)
+    assert figures["offset_before_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["lag_max_mv"] < 1e-6
 
 
 def test_search_time_from_the_start_edge():
