@@ -142,3 +142,61 @@ configuration now sets ``xtrtol=7``; a 60 us run went from 149 s to 93 s
 with the reading unchanged to 1 uV. Device bypass (``bypass=1``) was tried
 and dropped: it made another 30% faster but added up to 1 mV of numerical
 ripple at VOUT.
+
+d_cosim does not survive a second analysis
+------------------------------------------
+
+The first function bench ran the trim and the aged read as two analyses in
+one ngspice process, with ``alterparam`` and ``reset`` between them. The
+second analysis found the co-simulator with no ports ("mismatched
+XSPICE/co-simulator input counts: 12/0"), so the logic never ran and the
+outputs stayed at their stress levels. A second ``tran`` without a reset
+fails the same way. Every bench of several analyses now runs each analysis
+in an ngspice process of its own through ``benches/aging.py``, which records
+the sense fingers' delvto after loading and writes the shift before the
+analysis in every process. Parameters such as the stored code or the supply
+are written into the deck's own ``.param`` lines before the run, so no
+reset is needed.
+
+Comparator kick in the trim readings
+------------------------------------
+
+The trim reader first took each trial's reading 1 ns ahead of the strobe
+edge. With the waveform linearised to 10 ns, that point was interpolated
+across the edge and picked up the comparator's kick (about 11 mV
+differential), which showed as a lag of up to 0.33 mV. The reading is now
+taken 100 ns ahead of the edge, and the lag is the change of the reading
+over the 5 us before each strobe; at tt over 20 samples it is at most
+0.105 mV.
+
+DAC step follows the bias chain's mismatch
+------------------------------------------
+
+Over 20 mismatch samples at tt the fitted DAC step ranges from 0.78 to
+2.1 mV (``trim``), although the units themselves match to about 1.5%. The DB
+line is the end of a mirror chain (loop unit, secondary diode, NB, PB copy,
+DB diode) built partly of small devices, and its mismatch scales every unit
+together. The trim still converges, because the search only needs a
+monotonic DAC, but the span drops to about 24 mV each way in the worst
+sample, below the planned 40 mV. Larger devices in the PB copy and the DB
+diode's feed are the fix; the item stays in ``signoff/pending``.
+
+Comparator offset above its target
+----------------------------------
+
+The StrongARM's input pair of 30 um2 a device was sized for an offset sigma
+of 0.87 mV, and the latch's share was measured at about 0.25 mV, yet 20
+mismatch samples give 1.3 mV (``blk_strongarm --samples 20``). Twenty
+samples pin a sigma to about 16%, so part of the gap may be sampling. The
+residual offset after trim stays within its limit at tt (1.80 mV worst of
+20); a 40 um2 pair, at a third more kick, is the next step if a corner
+needs it.
+
+Comparator leakage at the fast corner
+-------------------------------------
+
+With its clock low the comparator draws 245 nA at ff, 1.98 V, 70 C
+(``blk_strongarm``), mostly through the minimum-length gates of its clock
+chain, buffers and output latch. It adds to the stress-mode current, which
+is held to its own row (``stress_current``). Longer gates in those stages
+would cut it.
