@@ -26,7 +26,7 @@ Findings
      - serious
      - An nfet footer in series with each M3 source, off until CORE_EN.
      - ``current`` prints the stress-mode supply current and the sense
-       device's stress VSG.
+       device's stress VSG; own rows ``stress_current`` and ``stress_drop``.
    * - R2
      - With R_T = 133 kOhm ahead of 5 pF stages the low-pass could not settle
        the first 40 mV trial within a SAR step, so offsets of +2 to +14 mV
@@ -34,8 +34,8 @@ Findings
      - serious
      - R_T = 33 kOhm with I_U = 4 I0, ladder of 3 x 90 kOhm and 3 x 2 pF
        with R_T as its first resistor.
-     - ``trim`` prints the lag at each strobe; ``blk_lpf`` gives the corner
-       and the 15 us step error at slow.
+     - ``trim`` prints the lag at each strobe (own row ``strobe_lag``);
+       ``blk_lpf`` gives the corner and the 15 us step error at slow.
    * - R3
      - 63 DAC gates on NB gave the bias a 34 to 40 us time constant, past
        the start-up and valid-time limits.
@@ -140,8 +140,11 @@ Findings
    * - R18
      - Separate small bias copies spread by about 14% each.
      - minor
-     - One shared secondary diode of about 100 nA from large devices.
-     - ``enable`` and ``supply`` at codes 0 and 63.
+     - One shared secondary diode of about 100 nA from large devices. The
+       DB line still spreads over mismatch (DAC step 0.78 to 2.1 mV at tt),
+       which is open in ``signoff/pending``.
+     - ``enable`` and ``supply`` at codes 0 and 63; ``trim`` prints the DAC
+       step of each sample.
    * - R19
      - The crossings left out ff, 70 C at 1.62 V, the lowest comparator
        common mode.
@@ -155,7 +158,8 @@ Findings
      - serious
      - A search starts only on a 0-to-1 change sampled while EN is high; the
        detector's history clears to 1 and edges while EN is low are ignored.
-     - ``tb/lesam_ctrl_tb.sv``, enable with TRIM_START held high.
+     - ``tb/lesam_ctrl_tb.sv``, enable with TRIM_START held high (own row
+       ``held_trim_start``).
    * - S2
      - The sense gate sat at VSS from power-up, so the sense device aged
        before the production trim and the trim stored that drift as offset
@@ -164,7 +168,7 @@ Findings
      - A STRESS_EN pin: while it is low the sense gate sits at VDD whenever
        CORE_EN is low. It is raised once the code is stored.
      - ``current`` prints the sense device's VSG with STRESS_EN low and
-       high.
+       high (own row ``relaxed_before_trim``).
 
 Headroom
 --------
