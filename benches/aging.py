@@ -275,6 +275,13 @@ def simulate(deck, params=None, tag=None, cell="lesam_core", net="OUT_S", timeou
     return figures
 
 
+def print_fingers(figures):
+    """Echo the sense fingers' delvto of a shifted run, where the bench measures."""
+    for name in sorted(figures):
+        if name.startswith("age_delvto"):
+            print(f"{name} = {figures[name]:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")

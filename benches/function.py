@@ -3,7 +3,7 @@
 
 import sys
 
-from aging import AgingError, simulate
+from aging import AgingError, print_fingers, simulate
 
 
 def main():
@@ -17,9 +17,7 @@ def main():
     print(f"stored_code = {code}")
     print(f"trim_residual_mv = {trim['residual_mv']:.6g}")
     print(f"trim_done_us = {trim['done_us']:.6g}")
-    for name in sorted(read):
-        if name.startswith("age_delvto"):
-            print(f"{name} = {read[name]:.6g}")
+    print_fingers(read)
     print(f"reading_mv = {read['reading_mv']:.6g}")
     return 0
 

@@ -3,7 +3,7 @@
 
 import sys
 
-from aging import AgingError, simulate
+from aging import AgingError, print_fingers, simulate
 
 
 def main():
@@ -13,9 +13,7 @@ def main():
     except AgingError as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1
-    for name in sorted(aged):
-        if name.startswith("age_delvto"):
-            print(f"{name} = {aged[name]:.6g}")
+    print_fingers(aged)
     print(f"fresh_mv = {fresh['reading_mv']:.6g}")
     print(f"aged_mv = {aged['reading_mv']:.6g}")
     print(f"delta_mv = {aged['reading_mv'] - fresh['reading_mv']:.6g}")

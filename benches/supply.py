@@ -3,7 +3,7 @@
 
 import sys
 
-from aging import AgingError, simulate
+from aging import AgingError, print_fingers, simulate
 
 SUPPLIES = (1.62, 1.98)
 CODES = (0, 63)
@@ -24,9 +24,7 @@ def main():
             change = abs(readings[1] - readings[0])
             print(f"change_code{code}_mv = {change:.6g}")
             worst = change if worst is None else max(worst, change)
-        for name in sorted(figures):
-            if name.startswith("age_delvto"):
-                print(f"{name} = {figures[name]:.6g}")
+        print_fingers(figures)
     except AgingError as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
