@@ -17,7 +17,30 @@ LESAM is a threshold-voltage aging monitor IP for SKY130, designed at transistor
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is extracted yet) and come from one run of `signoff run signoff/lesam.toml` on this project's machine, which ended SIGNOFF OPEN with the four rows of `signoff/pending` open. Where a row covers several corners or samples, the worst value is given.
+
+| row | limit | result | corners | from |
+|---|---|---|---|---|
+| gain_30mv, output change for a 30 mV shift | 27 to 33 mV | 30.06 to 30.12 mV | tt, slow, fast | schematic |
+| offset_trimmed, residual offset after trim | at most 6 mV | 2.23 mV | 20 samples at each corner | schematic |
+| offset_trimmed_stretch (stretch) | at most 3 mV | 2.23 mV | 20 samples at each corner | schematic |
+| offset_untrimmed (reported) | at most 39.375 mV | 7.62 mV | 20 samples at each corner | schematic |
+| ripple_pp, output ripple | at most 3 mV | 0.0066 mV | tt, slow, fast | schematic |
+| trim_time, search after its start | at most 120 us | 96.13 us | 20 samples at each corner | schematic |
+| valid_time, output valid after enable | at most 150 us | 48.70 us | tt, slow, fast | schematic |
+| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 1.02 mV | tt, slow, fast | schematic |
+| burst_current, supply current in a burst | at most 20 uA | 5.19 uA (logic not included) | tt | schematic |
+| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.83 mV | tt | schematic |
+| function, the same at every corner | 25.75 to 34.25 mV | 29.24 to 30.83 mV | tt, slow, fast | schematic |
+| fvf_phase_margin | at least 45 deg | 67.4 deg | tt, slow, fast | schematic |
+| bias_startup | at most 100 us | 20.62 us | tt, slow, fast | schematic |
+| logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic | RTL in Icarus |
+| model_gain_error | at most 3 % | open: no model yet | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | open: no flow yet | | |
+
+The project's own rows for the review findings: stress-mode supply current 504.6 nA at fast (at most 1000 nA), sense device's stress VSG 0.064 mV below the supply (at most 20 mV), sense VSG 0.0012 mV with STRESS_EN low (at most 20 mV), reading's change over the 5 us before a strobe 0.105 mV (at most 0.3 mV, 20 samples at each corner), and no strobe after an enable with TRIM_START held high.
+
+One 200 us whole-circuit transient at tt (the ripple bench, `signoff sim signoff/lesam.toml ripple --corner tt`) took 313 s of CPU on one thread, against the plan's budget of 60 s. The whole sign-off run took 468 CPU minutes, 62 minutes on 8 cores.
 
 ## Set-up and use
 
