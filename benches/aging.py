@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Run an ngspice deck with the sense fingers' threshold shifted.
 
-Directives in the .control section: `*@age shift 30m` writes each finger's
-recorded delvto minus the shift, `*@age print` prints each finger's delvto.
-A reset drops every alter and BSIM4 reads delvto only when an analysis
-starts, so a shift goes right before each analysis that needs it.
+Directives in the .control section: `*@age shift 30m` (or the name of a
+.param of the deck) writes each finger's recorded delvto minus the shift,
+`*@age print` prints each finger's delvto. A reset drops every alter and
+BSIM4 reads delvto only when an analysis starts, so a shift goes right before
+each analysis that needs it. A deck with d_cosim holds one analysis, since
+the co-simulator does not restart within one ngspice process.
 """
 
 import argparse
