@@ -165,11 +165,15 @@ def inline_includes(deck_text, substitutions, keep):
     return "\n".join(out) + "\n"
 
 
+def param_pattern(name):
+    return re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*([^\s]+)", re.IGNORECASE)
+
+
 def set_params(deck_text, values):
     """Rewrite NAME=VALUE in the deck's own .param lines; a name that is not there is an error."""
     lines = deck_text.splitlines()
     for name, value in values.items():
-        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s]+", re.IGNORECASE)
+        pattern = param_pattern(name)
         hits = 0
         for index, line in enumerate(lines):
             if line.lstrip().lower().startswith(".param"):
@@ -184,7 +188,7 @@ def param_value(deck_text, name):
     match = None
     for line in deck_text.splitlines():
         if line.lstrip().lower().startswith(".param"):
-            match = re.search(rf"(?<![\w.]){re.escape(name)}\s*=\s*([^\s]+)", line, re.IGNORECASE) or match
+            match = param_pattern(name).search(line) or match
     if not match:
         raise AgingError(f"shift {name!r} is neither a number nor a .param of the deck")
     return spice_number(match.group(1))

@@ -2,10 +2,12 @@
 """Time for VOUT and VREP to stay within 1.25 mV of final after enable, worst of four cases."""
 
 import sys
+from pathlib import Path
 
-from aging import AgingError, simulate
+from aging import AgingError, param_value, simulate
 
-T_EN_US = 2.0
+DECK = "benches/enable.sp"
+T_EN_US = 1e6 * param_value(Path(DECK).read_text(), "t_en")
 T_RAMP_US = 20.0
 
 # name, deck parameters, time origin in us and what it is
@@ -21,7 +23,7 @@ def main():
     worst = None
     try:
         for name, params, origin, what in CASES:
-            figures = simulate("benches/enable.sp", params, tag=name)
+            figures = simulate(DECK, params, tag=name)
             valid = max(figures["last_out_us"], figures["last_rep_us"]) - origin
             print(f"# {name}: timed from {what} at {origin:g} us")
             print(f"valid_{name}_us = {valid:.6g}")
