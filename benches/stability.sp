@@ -46,10 +46,9 @@ ccmps vout 0 0.3p
 cadct vrep 0 1p
 ccmpt vrep 0 0.3p
 
-* Return ratio of each shunt M3: an ac test current replaces its channel current and a
-* VCCS cancels its gm, fed through a 0.2 mHz high-pass so that the DC point is untouched.
-* The cancellation is exact only to the model's reported gm, so the ratio is trusted near
-* the crossing, where the loop gain is small, and the phase is read there.
+* return ratio at each shunt M3: an ac current replaces its channel current and a vccs
+* cancels its gm behind a 0.2 mHz high-pass, so the dc point stays put. the cancellation
+* holds only to the model's reported gm, so the phase is read near the crossover alone
 iinjs out_s xcore.foot_s dc 0 ac 0
 escopy hps 0 xcore.y_s xcore.foot_s 1
 chps hps hps2 1k

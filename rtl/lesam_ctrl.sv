@@ -34,10 +34,10 @@ module lesam_ctrl #(
   end
 
   // trim start edge
-  // The history resets to 1, so a TRIM_START already high at enable is not an edge.
-  logic start_last, start_pending, busy, launch;
+  // history resets to 1, so a TRIM_START already high at enable is no edge
+  logic start_last, start_pending, xu, launch;
   wire  start_edge = trim_start & ~start_last;
-  assign launch = core_en & ~busy & (start_pending | start_edge);
+  assign launch = core_en & ~xu & (start_pending | start_edge);
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
@@ -46,41 +46,41 @@ module lesam_ctrl #(
     end else begin
       start_last <= trim_start;
       if (launch) start_pending <= 1'b0;
-      else if (start_edge && !busy) start_pending <= 1'b1;
+      else if (start_edge && !xu) start_pending <= 1'b1;
     end
   end
 
-  // successive approximation
+  // successive approximation, xu high while searching
   logic [StepWidth-1:0] cycle;
   logic [2:0] bit_index;
   logic [5:0] code;
-  logic searched, strobe, done;
+  logic searched, cmp_clk, done;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      busy      <= 1'b0;
+      xu        <= 1'b0;
       done      <= 1'b0;
       searched  <= 1'b0;
-      strobe    <= 1'b0;
+      cmp_clk   <= 1'b0;
       cycle     <= '0;
       bit_index <= '0;
       code      <= '0;
     end else if (launch) begin
-      busy      <= 1'b1;
+      xu        <= 1'b1;
       done      <= 1'b0;
       searched  <= 1'b1;
       cycle     <= '0;
       bit_index <= 3'd5;
       code      <= 6'b100000;
-    end else if (busy) begin
-      cycle  <= (cycle == StepWidth'(STEP_CYCLES - 1)) ? '0 : cycle + 1'b1;
-      strobe <= (cycle == StepWidth'(STROBE_CYCLE - 1));
+    end else if (xu) begin
+      cycle   <= (cycle == StepWidth'(STEP_CYCLES - 1)) ? '0 : cycle + 1'b1;
+      cmp_clk <= (cycle == StepWidth'(STROBE_CYCLE - 1));
 
-      // Q is read in the cycle after the strobe, at the step's last edge
+      // q is read at the step's last edge, a cycle after cmp_clk
       if (cycle == StepWidth'(STEP_CYCLES - 1)) begin
         if (cmp) code[bit_index] <= 1'b0;
         if (bit_index == 3'd0) begin
-          busy <= 1'b0;
+          xu <= 1'b0;
           done <= 1'b1;
         end else begin
           bit_index <= bit_index - 3'd1;
@@ -94,6 +94,6 @@ module lesam_ctrl #(
   logic [5:0] code_applied;
   assign code_applied = searched ? code : code_in;
 
-  assign out = {core_en, core_en | stress_en, busy, strobe, done, code_applied, code};
+  assign out = {core_en, core_en | stress_en, xu, cmp_clk, done, code_applied, code};
 
 endmodule

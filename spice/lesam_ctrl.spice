@@ -1,4 +1,4 @@
-* lesam_ctrl: SystemVerilog control logic run by d_cosim (Icarus)
+* lesam_ctrl in d_cosim (icarus)
 
 .subckt lesam_ctrl VDD VSS CLK EN RST_N TRIM_START STRESS_EN CMP
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5
@@ -6,8 +6,8 @@
 + CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 CODE_OUT5 DONE
 
 * input bridges
-* A single threshold at half the supply avoids an unknown state mid-edge, which the logic
-* would count as a second clock edge.
+* one threshold at half the supply: a gap between in_low and in_high gives an
+* unknown mid-edge, which the logic counts as a second clock edge
 ainput [%vd(CLK VSS) %vd(EN VSS) %vd(RST_N VSS) %vd(TRIM_START VSS) %vd(STRESS_EN VSS) %vd(CMP VSS)
 + %vd(CODE_IN5 VSS) %vd(CODE_IN4 VSS) %vd(CODE_IN3 VSS) %vd(CODE_IN2 VSS) %vd(CODE_IN1 VSS) %vd(CODE_IN0 VSS)]
 + [d_clk d_en d_rst_n d_trim_start d_stress_en d_cmp
@@ -15,7 +15,7 @@ ainput [%vd(CLK VSS) %vd(EN VSS) %vd(RST_N VSS) %vd(TRIM_START VSS) %vd(STRESS_E
 .model lesam_ctrl_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * logic
-* The most significant bit of each vector is the first node of its list.
+* msb first in each list
 alogic [d_clk d_en d_rst_n d_trim_start d_stress_en d_cmp
 + d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0]
 + [d_core_en d_sense_on d_xu d_cmp_clk d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
@@ -23,8 +23,7 @@ alogic [d_clk d_en d_rst_n d_trim_start d_stress_en d_cmp
 .model lesam_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/lesam_ctrl.vvp"]
 
 * output bridges
-* A 2 ns ramp stands in for the flop's own edge and keeps the time step reasonable,
-* and the buffer behind it sets the real edge.
+* 2 ns ramps keep the time step up; the buffers behind them set the real edges
 aoutput [d_core_en d_sense_on d_xu d_cmp_clk d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_code_out5 d_code_out4 d_code_out3 d_code_out2 d_code_out1 d_code_out0]
 + [core_en_l sense_on_l xu_l cmp_clk_l done_l c5_l c4_l c3_l c2_l c1_l c0_l

@@ -71,7 +71,7 @@ ccodeout4 code_out4 0 5f
 ccodeout5 code_out5 0 5f
 
 * stand-in comparator
-* Reading = offset + (2 code - 63 - xu) x 0.625 mV, sampled on the rising strobe and held,
+* reading = offset + (2 code - 63 - xu) x 0.625 mV, sampled on the rising strobe and held,
 * as the StrongARM and its SR latch do.
 voffset offset 0 pwl(0 13.3m 153u 13.3m 154u -22.1m)
 breading reading 0 v = v(offset) + 0.625m * (2 * (u(v(c0) - {vdd/2}) + 2 * u(v(c1) - {vdd/2})
@@ -101,7 +101,7 @@ meas tran t_core2 when v(core_en) = half rise = 2
 meas tran t_done2 when v(done) = half rise = 2
 
 * applied code before the trim
-* Each read starts from -1, so a failed measure leaves a mark instead of the last bit.
+* each read starts from -1, so a failed measure leaves a mark, not the last bit
 let misread = 0
 let code_before_trim = 0
 let k = 0
