@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Time for VOUT and VREP to stay within 1.25 mV of final after enable, worst of four cases."""
+"""Time for VOUT and VREP to stay within 1.25 mV of final after enable, and their final levels, over four cases."""
 
 import sys
 from pathlib import Path
@@ -19,19 +19,36 @@ CASES = (
 )
 
 
+def judge(runs):
+    """Figures of each case and the worst over all, from (name, origin_us, figures) of every case."""
+    if not runs:
+        raise AgingError("no enable case ran")
+    lines, valid_times, levels = [], [], []
+    for name, origin, figures in runs:
+        try:
+            valid = max(figures["last_out_us"], figures["last_rep_us"]) - origin
+            final = (figures["final_vout"], figures["final_vrep"])
+        except KeyError as missing:
+            raise AgingError(f"{name}: no figure {missing} in the run")
+        lines += [f"valid_{name}_us = {valid:.6g}", f"vout_{name}_v = {final[0]:.6g}", f"vrep_{name}_v = {final[1]:.6g}"]
+        valid_times.append(valid)
+        levels += final
+    lines += [f"valid_us = {max(valid_times):.6g}", f"level_min_v = {min(levels):.6g}",
+              f"level_max_v = {max(levels):.6g}"]
+    return lines
+
+
 def main():
-    worst = None
+    runs = []
     try:
         for name, params, origin, what in CASES:
-            figures = simulate(DECK, params, tag=name)
-            valid = max(figures["last_out_us"], figures["last_rep_us"]) - origin
             print(f"# {name}: timed from {what} at {origin:g} us")
-            print(f"valid_{name}_us = {valid:.6g}")
-            worst = valid if worst is None else max(worst, valid)
+            runs.append((name, origin, simulate(DECK, params, tag=name)))
+        lines = judge(runs)
     except AgingError as error:
         print(f"enable: {error}", file=sys.stderr)
         return 1
-    print(f"valid_us = {worst:.6g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -19,6 +19,6 @@ meas tran last_out when error_out=1.25m cross=last
 meas tran last_rep when error_rep=1.25m cross=last
 let last_out_us = 1e6*last_out
 let last_rep_us = 1e6*last_rep
-print last_out_us last_rep_us
+print last_out_us last_rep_us final_vout final_vrep
 .endc
 .end
