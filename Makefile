@@ -2,11 +2,17 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
+CONFIG ?= signoff/lesam.toml
+CORNER ?= tt
+JOBS ?= 2
+
+CROSSINGS := fast_low,slow_hot,fast_rc_high,slow_rc_low
+CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_strongarm blk_ctrl stability startup
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists ctrl logic main test clean
+.PHONY: all setup netlists ctrl logic main test clean crossings heldcode
 
 all: netlists ctrl
 
@@ -44,3 +50,15 @@ logic: build/tb/lesam_ctrl_tb.vvp
 build/tb/lesam_ctrl_tb.vvp: rtl/lesam_ctrl.sv tb/lesam_ctrl_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -o $@ $^
+
+# one bench at one corner, for example make bench-gain CORNER=slow
+bench-%: all
+	signoff sim $(CONFIG) $* --corner $(CORNER) -j $(JOBS)
+
+# each block's shortest bench at the corner crossings, outside sign-off
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+
+# zero reading with a code trimmed at 27 C and held at 0 and 70 C
+heldcode: all
+	signoff sim benches/crossings.toml heldcode --corner tt -j $(JOBS)
