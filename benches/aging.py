@@ -165,6 +165,16 @@ def inline_includes(deck_text, substitutions, keep):
     return "\n".join(out) + "\n"
 
 
+def with_models(deck_text, files):
+    """Include the corner's header and netlist after the title line, as signoff does for a plain deck."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise AgingError("empty deck")
+    present = {match.group(1) for match in map(INCLUDE.match, lines) if match}
+    missing = [f".include {name}" for name in files if name not in present]
+    return "\n".join(lines[:1] + missing + lines[1:]) + "\n"
+
+
 def param_pattern(name):
     return re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*([^\s]+)", re.IGNORECASE)
 
@@ -243,8 +253,9 @@ def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None)
     netlist = substitutions.get("$SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise AgingError(f"no netlist at {netlist!r} (SIGNOFF_NETLIST)")
-    deck_text = substitute(Path(deck).read_text(), substitutions)
-    deck_text = inline_includes(deck_text, substitutions, keep={netlist, substitutions.get("$SIGNOFF_HEADER")})
+    header = substitutions.get("$SIGNOFF_HEADER")
+    deck_text = with_models(substitute(Path(deck).read_text(), substitutions), [name for name in (header, netlist) if name])
+    deck_text = inline_includes(deck_text, substitutions, keep={netlist, header})
     if params:
         deck_text = set_params(deck_text, params)
     devices = find_finger_devices(deck_text, Path(netlist).read_text(), cell, net)

@@ -1,6 +1,4 @@
 lesam enable: settling of both outputs after enable, stored code applied
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
 .include $ROOT/spice/lesam_ctrl.spice
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice

@@ -1,6 +1,4 @@
 lesam function, production trim with the sense device unstressed
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
 .include $ROOT/spice/lesam_ctrl.spice
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice

@@ -1,6 +1,4 @@
 lesam gain: reading at a fixed code and a given sense shift
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
 .include $ROOT/spice/lesam_ctrl.spice
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice

@@ -1,6 +1,10 @@
 lesam_bias start-up after enable, after fast and slow supply ramps, and after an enable toggle
 
-.param tv=0.5u tr=1n ten=5u tenr=3n tlow=1 thigh=1.1
+.param tv=0.5u tr=1n ten=5u tenr=3n tlow=1 thigh=1.1 hold=0
+
+* expected NB unit current over corners and mismatch (rows startup_level_low and _high);
+* a case is timed until its current is inside this window and within 5% of its own final
+.csparam unit_lo=60n unit_hi=160n
 
 vsup vdd 0 pwl(0 0 {tv} 0 {tv+tr} {vdd})
 
@@ -9,6 +13,13 @@ vclk clk_src 0 pulse(0 {vdd} 100n 3n 3n 247n 500n)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 {ten} 0 {ten+tenr} {vdd} {tlow} {vdd} {tlow+3n} 0 {thigh} 0 {thigh+3n} {vdd})
 ren en_src en 1k
+
+* case d only: kit switches hold the loop at zero current with EN high until 5 us
+vhold hold 0 pwl(0 {hold*vdd} 5u {hold*vdd} 5.003u 0)
+vholdb holdb 0 pwl(0 {vdd*(1-hold)} 5u {vdd*(1-hold)} 5.003u {vdd})
+xhpg xdut.pg holdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xha a hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhb b hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xno vdd 0 clk en p1 p1b p2 p2b lesam_nonoverlap
 xsc a b p1 p2 0 lesam_screq
@@ -120,13 +131,14 @@ let tm = time[n,len-1]
 let cs = avg(-i(vmnb)) * (vector(len) + 1)
 let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
 let fin = mean(mm[len-n-400,len-n-1])
-let out = abs(mm / fin - 1) gt 0.05
+let out = (abs(mm / fin - 1) gt 0.05) + (mm lt unit_lo) + (mm gt unit_hi) gt 0
 let ta = (vecmax(tm * out) - 5e-6 + abs(vecmax(tm * out) - 5e-6)) / 2 * 1e6
 let ia = fin * 1e9
 echo "case a timed from enable"
 echo "unit_a_na = $&ia"
 echo "start_a_us = $&ta"
 set ta_s = "$&ta"
+set ia_s = "$&ia"
 
 * b: 1 us VDD ramp with EN high, timed from VDD within 1% of final
 alterparam tr=1u
@@ -141,13 +153,14 @@ let tm = time[n,len-1]
 let cs = avg(-i(vmnb)) * (vector(len) + 1)
 let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
 let fin = mean(mm[len-n-400,len-n-1])
-let out = abs(mm / fin - 1) gt 0.05
+let out = (abs(mm / fin - 1) gt 0.05) + (mm lt unit_lo) + (mm gt unit_hi) gt 0
 let tb = (vecmax(tm * out) - 1.49e-6 + abs(vecmax(tm * out) - 1.49e-6)) / 2 * 1e6
 let ib = fin * 1e9
 echo "case b timed from vdd within 1% of final"
 echo "unit_b_na = $&ib"
 echo "start_b_us = $&tb"
 set tb_s = "$&tb"
+set ib_s = "$&ib"
 
 * c: 100 us VDD ramp with EN high, then EN low at 160 us and high again at 170 us
 alterparam tr=100u
@@ -164,29 +177,69 @@ let cs = avg(-i(vmnb)) * (vector(len) + 1)
 let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
 let first = (tm gt 99.5e-6) * (tm lt 160e-6)
 let fin = mean(mm * (tm gt 150e-6) * (tm lt 160e-6)) / mean((tm gt 150e-6) * (tm lt 160e-6))
-let out = (abs(mm / fin - 1) gt 0.05) * first
+let out = ((abs(mm / fin - 1) gt 0.05) + (mm lt unit_lo) + (mm gt unit_hi) gt 0) * first
 let tc = (vecmax(tm * out) - 99.5e-6 + abs(vecmax(tm * out) - 99.5e-6)) / 2 * 1e6
 let ic = fin * 1e9
 echo "case c timed from vdd within 1% of final"
 echo "unit_c_na = $&ic"
 echo "start_c_us = $&tc"
 set tc_s = "$&tc"
+set ic_s = "$&ic"
 let second = tm gt 170e-6
 let fin2 = mean(mm * (tm gt 230e-6)) / mean(tm gt 230e-6)
-let out2 = (abs(mm / fin2 - 1) gt 0.05) * second
+let out2 = ((abs(mm / fin2 - 1) gt 0.05) + (mm lt unit_lo) + (mm gt unit_hi) gt 0) * second
 let td = (vecmax(tm * out2) - 170e-6 + abs(vecmax(tm * out2) - 170e-6)) / 2 * 1e6
 echo "case c toggle timed from enable"
+let itoggle = fin2 * 1e9
+echo "unit_toggle_na = $&itoggle"
 echo "start_toggle_us = $&td"
 set td_s = "$&td"
+set id_s = "$&itoggle"
 
-* each case ran in its own plot, so carry the times as strings
-let wa = $ta_s
-let wb = $tb_s
-let wc = $tc_s
-let wd = $td_s
-let ab = (wa + wb + abs(wa - wb)) / 2
-let cd = (wc + wd + abs(wc - wd)) / 2
-let worst = (ab + cd + abs(ab - cd)) / 2
+* d: the loop held at zero current with VDD and EN up, released at 5 us and timed from there
+alterparam tv=0.1u
+alterparam tr=1n
+alterparam ten=0.1u
+alterparam tenr=1n
+alterparam tlow=1
+alterparam thigh=1.1
+alterparam hold=1
+reset
+tran 20n 65u
+linearize i(vmnb)
+let n = 25
+let len = length(time)
+let tm = time[n,len-1]
+let cs = avg(-i(vmnb)) * (vector(len) + 1)
+let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
+let fin = mean(mm[len-n-400,len-n-1])
+let out = (abs(mm / fin - 1) gt 0.05) + (mm lt unit_lo) + (mm gt unit_hi) gt 0
+let te = (vecmax(tm * out) - 5e-6 + abs(vecmax(tm * out) - 5e-6)) / 2 * 1e6
+let ie = fin * 1e9
+echo "case d timed from the release of the zero-current state"
+echo "unit_zero_na = $&ie"
+echo "start_zero_us = $&te"
+set te_s = "$&te"
+set ie_s = "$&ie"
+
+* each case ran in its own plot, so carry the figures as strings
+let times = vector(5)
+let times[0] = $ta_s
+let times[1] = $tb_s
+let times[2] = $tc_s
+let times[3] = $td_s
+let times[4] = $te_s
+let units = vector(5)
+let units[0] = $ia_s
+let units[1] = $ib_s
+let units[2] = $ic_s
+let units[3] = $id_s
+let units[4] = $ie_s
+let worst = vecmax(times)
+let unit_min = vecmin(units)
+let unit_max = vecmax(units)
 echo "bias_us = $&worst"
+echo "unit_min_na = $&unit_min"
+echo "unit_max_na = $&unit_max"
 .endc
 .end

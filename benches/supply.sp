@@ -1,6 +1,4 @@
 lesam supply: reading at a 30 mV shift at one supply and code
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
 .include $ROOT/spice/lesam_ctrl.spice
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice

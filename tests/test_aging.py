@@ -129,3 +129,15 @@ def test_shift_taken_from_a_deck_parameter():
     assert "alter @m.x1.xms1.msky130_fd_pr__pfet_01v8[delvto] = age_delvto0_0 - 0.03" in out
     with pytest.raises(aging.AgingError, match="neither a number"):
         aging.expand(deck.replace("shift=30m", "other=1"), ["m.x1.xms1.msky130_fd_pr__pfet_01v8"])
+
+
+def test_models_included_after_the_title_once():
+    deck = "title\n.include /run/header.spice\nv1 a 0 1\n.end\n"
+    lines = aging.with_models(deck, ["/run/header.spice", "/run/netlist.spice"]).splitlines()
+    assert lines[:3] == ["title", ".include /run/netlist.spice", ".include /run/header.spice"]
+    assert lines.count(".include /run/header.spice") == 1
+
+
+def test_models_need_a_deck():
+    with pytest.raises(aging.AgingError):
+        aging.with_models("", ["/run/header.spice"])
