@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?= 2
 
 CROSSINGS := fast_low,slow_hot,fast_rc_high,slow_rc_low
-CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_strongarm blk_ctrl stability startup
+CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_strongarm blk_ctrl stability startup
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -55,9 +55,11 @@ build/tb/lesam_ctrl_tb.vvp: rtl/lesam_ctrl.sv tb/lesam_ctrl_tb.sv
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER) -j $(JOBS)
 
-# each block's shortest bench at the corner crossings, outside sign-off
+# each block's shortest bench at the corner crossings, outside sign-off; the low-pass has no
+# supply, so its fast_low crossing is the fast corner
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim benches/crossings.toml blk_lpf --corner slow_hot,fast_rc_high,slow_rc_low --samples 0 -j $(JOBS) --out build/signoff/crossings.lpf
 
 # zero reading with a code trimmed at 27 C and held at 0 and 70 C
 heldcode: all
