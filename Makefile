@@ -6,8 +6,9 @@ CONFIG ?= signoff/lesam.toml
 CORNER ?= tt
 JOBS ?= 2
 
-CROSSINGS := fast_low,slow_hot,fast_rc_high,slow_rc_low
-CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_strongarm blk_ctrl stability startup
+comma := ,
+CROSSINGS := slow_hot,fast_rc_high,slow_rc_low
+CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_strongarm blk_ctrl stability startup
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -56,10 +57,14 @@ bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER) -j $(JOBS)
 
 # each block's shortest bench at the corner crossings, outside sign-off; the low-pass has no
-# supply, so its fast_low crossing is the fast corner
+# supply, so fast and hot at low supply is the fast corner for it, and signoff runs it one
+# corner at a time
 crossings: all
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
-	signoff sim benches/crossings.toml blk_lpf --corner slow_hot,fast_rc_high,slow_rc_low --samples 0 -j $(JOBS) --out build/signoff/crossings.lpf
+	signoff sim benches/crossings.toml $(filter-out blk_lpf,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
+	signoff sim $(CONFIG) $(filter-out blk_lpf,$(CROSSING_BENCHES)) --corner fast --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.fast_low
+	for corner in $(subst $(comma), ,$(CROSSINGS)); do \
+	    signoff sim benches/crossings.toml blk_lpf --corner $$corner -j 1 --out build/signoff/crossings.lpf.$$corner || exit 1; \
+	done
 
 # zero reading with a code trimmed at 27 C and held at 0 and 70 C
 heldcode: all
