@@ -61,6 +61,8 @@ rhpt hpt2 0 1
 gcant out_t xcore.foot_t hpt2 0 0
 
 .control
+* fixture sets: design currents, then the lowest M3 current that the mismatch samples of
+* blk_bias give (NB and DB high, PB low)
 save xcore.y_s xcore.foot_s xcore.y_t xcore.foot_t v(vdd)
 op
 let supply = v(vdd)
@@ -68,71 +70,88 @@ set first = $curplot
 setplot new
 set store = $curplot
 let vd = {$first}.supply
+compose nbs values 100n 100n
+compose pbs values 200n 200n
+compose dbs values 150.4n 150.4n
 compose codes values 0 32 63
-let margin = vector(6)
-let crossing = vector(6)
+let margin = vector(12)
+let crossing = vector(12)
+let m3 = vector(12)
 let gms = 0
 let gmt = 0
 
-let point = 0
-while point < 3
-  let code = codes[point]
-  let bit = 0
-  while bit < 6
-    let level = vd * (code - 2 * floor(code / 2))
-    alter vc$&bit dc = $&level
-    let code = floor(code / 2)
-    let bit = bit + 1
-  end
-  op
-  let {$store}.gms = @m.xcore.xm3s.msky130_fd_pr__nfet_01v8[gm]
-  let {$store}.gmt = @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[gm]
-  setplot $store
+let fixture = 0
+while fixture < 2
+  let inb_now = nbs[fixture]
+  let ipb_now = pbs[fixture]
+  let idb_now = dbs[fixture]
+  alter inb dc = $&inb_now
+  alter ipb dc = $&ipb_now
+  alter idb dc = $&idb_now
+  let point = 0
+  while point < 3
+    let code = codes[point]
+    let bit = 0
+    while bit < 6
+      let level = vd * (code - 2 * floor(code / 2))
+      alter vc$&bit dc = $&level
+      let code = floor(code / 2)
+      let bit = bit + 1
+    end
+    op
+    let {$store}.gms = @m.xcore.xm3s.msky130_fd_pr__nfet_01v8[gm]
+    let {$store}.gmt = @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[gm]
+    let slot = 6 * {$store}.fixture + 2 * {$store}.point
+    let {$store}.m3[slot] = @m.xcore.xm3s.msky130_fd_pr__nfet_01v8[id]
+    let {$store}.m3[slot + 1] = @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[id]
+    setplot $store
 
-  foreach side 0 1
-    if $side = 0
-      let gain_s = -gms
-      alter gcans gain = $&gain_s
-      alter gcant gain = 0
-      alter @iinjs[acmag] = 1
-      alter @iinjt[acmag] = 0
-    else
-      let gain_t = -gmt
-      alter gcant gain = $&gain_t
-      alter gcans gain = 0
-      alter @iinjt[acmag] = 1
-      alter @iinjs[acmag] = 0
-    end
-    ac dec 40 1 1g
-    if $side = 0
-      let loop = -{$store}.gms * (v(xcore.y_s) - v(xcore.foot_s))
-    else
-      let loop = -{$store}.gmt * (v(xcore.y_t) - v(xcore.foot_t))
-    end
-    let loop_db = db(loop)
-    let phase = 180 / pi * ph(loop)
-    let fc = -1
-    meas ac fc when loop_db=0 fall=last
-    let pm = -999
-    if fc > 0
-      let lag = 1000
-      meas ac lag find phase at=fc
-      if lag < 999
-        let pm = 180 + lag
-        if lag > 0
-          let pm = lag - 180
+    foreach side 0 1
+      if $side = 0
+        let gain_s = -gms
+        alter gcans gain = $&gain_s
+        alter gcant gain = 0
+        alter @iinjs[acmag] = 1
+        alter @iinjt[acmag] = 0
+      else
+        let gain_t = -gmt
+        alter gcant gain = $&gain_t
+        alter gcans gain = 0
+        alter @iinjt[acmag] = 1
+        alter @iinjs[acmag] = 0
+      end
+      ac dec 40 1 1g
+      if $side = 0
+        let loop = -{$store}.gms * (v(xcore.y_s) - v(xcore.foot_s))
+      else
+        let loop = -{$store}.gmt * (v(xcore.y_t) - v(xcore.foot_t))
+      end
+      let loop_db = db(loop)
+      let phase = 180 / pi * ph(loop)
+      let fc = -1
+      meas ac fc when loop_db=0 fall=last
+      let pm = -999
+      if fc > 0
+        let lag = 1000
+        meas ac lag find phase at=fc
+        if lag < 999
+          let pm = 180 + lag
+          if lag > 0
+            let pm = lag - 180
+          end
         end
       end
+      let index = 6 * {$store}.fixture + 2 * {$store}.point
+      if $side = 1
+        let index = index + 1
+      end
+      let {$store}.margin[index] = pm
+      let {$store}.crossing[index] = fc
+      setplot $store
     end
-    let index = 2 * {$store}.point
-    if $side = 1
-      let index = index + 1
-    end
-    let {$store}.margin[index] = pm
-    let {$store}.crossing[index] = fc
-    setplot $store
+    let point = point + 1
   end
-  let point = point + 1
+  let fixture = fixture + 1
 end
 
 let pm_sense_code0_deg = margin[0]
@@ -143,8 +162,12 @@ let pm_sense_code63_deg = margin[4]
 let pm_twin_code63_deg = margin[5]
 let fc_min_mhz = vecmin(crossing) / 1e6
 let fc_max_mhz = vecmax(crossing) / 1e6
+let pm_low_m3_code0_deg = vecmin(margin[6,7])
+let pm_low_m3_code63_deg = vecmin(margin[10,11])
+let m3_min_na = vecmin(m3) * 1e9
 let phase_margin_deg = vecmin(margin)
 print pm_sense_code0_deg pm_twin_code0_deg pm_sense_code32_deg pm_twin_code32_deg pm_sense_code63_deg pm_twin_code63_deg
+print pm_low_m3_code0_deg pm_low_m3_code63_deg m3_min_na
 print fc_min_mhz fc_max_mhz phase_margin_deg
 .endc
 .end
