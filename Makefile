@@ -44,3 +44,24 @@ logic: build/tb/lesam_ctrl_tb.vvp
 build/tb/lesam_ctrl_tb.vvp: rtl/lesam_ctrl.sv tb/lesam_ctrl_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -o $@ $^
+
+# extractor core layout and its plot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: layout plot
+
+layout: build/layout/lesam_core.gds
+
+all: layout
+
+build/layout/lesam_core.gds: layout/lesam_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+plot: doc/lesam_core_layout.png
+
+doc/lesam_core_layout.png: build/layout/lesam_core.gds doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $< $@

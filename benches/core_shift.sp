@@ -1,0 +1,38 @@
+lesam_core alone: OUT_S minus OUT_T before and after a 30 mV sense shift
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+.param shift=30m
+vsupply vdd 0 {vdd}
+
+* bias fixture at the design currents
+inb vdd nb 100n
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 l=8 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+ipb pb 0 200n
+xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+
+* measure mode
+vsense senses 0 {vdd}
+vcore cores 0 {vdd}
+rsense senses sense_on 1k
+rcore cores core_en 1k
+
+* trim DAC at mid code, 31.5 units of 19 nA on each side
+idacs out_s 0 600n
+idact out_t 0 600n
+
+xcore vdd 0 nb pb core_en sense_on out_s out_t lesam_core
+
+.control
+op
+let fresh = v(out_s) - v(out_t)
+*@age shift shift
+op
+let aged = v(out_s) - v(out_t)
+*@age print
+let out_s_v = v(out_s)
+let fresh_mv = 1e3 * fresh
+let delta_mv = 1e3 * (aged - fresh)
+print out_s_v fresh_mv delta_mv
+.endc
+.end
