@@ -25,10 +25,10 @@ xcore vdd 0 nb pb core_en sense_on out_s out_t lesam_core
 
 .control
 op
-let fresh = v(out_s) - v(out_t)
 *@age shift shift
 op
-let aged = v(out_s) - v(out_t)
+let fresh = op1.v(out_s) - op1.v(out_t)
+let aged = op2.v(out_s) - op2.v(out_t)
 *@age print
 let out_s_v = v(out_s)
 let fresh_mv = 1e3 * fresh

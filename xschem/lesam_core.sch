@@ -108,7 +108,7 @@ C {lab_pin.sym} 20 1330 0 0 {name=l69 lab=OUT_S}
 C {lab_pin.sym} 20 1270 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} -20 1300 0 0 {name=l71 lab=CORE_EN}
 C {lab_pin.sym} 20 1300 0 0 {name=l72 lab=VDD}
-T {stress switches, long L for low leakage} 40 1290 0 0 0.2 0.2 {}
+T {reset switches 1/0.5, on while CORE_EN is low} 40 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MRYS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1330 0 0 {name=l73 lab=Y_S}
 C {lab_pin.sym} 320 1270 0 0 {name=l74 lab=VDD}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 2020 1330 0 0 {name=l123 lab=OUT_T}
 C {lab_pin.sym} 2020 1270 0 0 {name=l124 lab=VDD}
 C {lab_pin.sym} 1980 1300 0 0 {name=l125 lab=CORE_EN}
 C {lab_pin.sym} 2020 1300 0 0 {name=l126 lab=VDD}
-T {stress switches, long L for low leakage} 2040 1290 0 0 0.2 0.2 {}
+T {reset switches 1/0.5, on while CORE_EN is low} 2040 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1300 0 0 {name=MRYT L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1330 0 0 {name=l127 lab=Y_T}
 C {lab_pin.sym} 2320 1270 0 0 {name=l128 lab=VDD}
