@@ -129,3 +129,21 @@ def test_shift_taken_from_a_deck_parameter():
     assert "alter @m.x1.xms1.msky130_fd_pr__pfet_01v8[delvto] = age_delvto0_0 - 0.03" in out
     with pytest.raises(aging.AgingError, match="neither a number"):
         aging.expand(deck.replace("shift=30m", "other=1"), ["m.x1.xms1.msky130_fd_pr__pfet_01v8"])
+
+
+def test_extracted_fingers_found_after_renumbering():
+    netlist = """* lesam_core, extracted by Magic
+.subckt lesam_core VDD VSS NB PB CORE_EN SENSE_ON OUT_S OUT_T
+X0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=22.62 ps=171.08 w=2 l=2
+X1 y_t gate_t OUT_T OUT_T sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X2 OUT_S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=4
+X6 y_s gate_s OUT_S OUT_S sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X9 OUT_S CORE_EN VDD VDD sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X35 y_s gate_s OUT_S OUT_S sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X11 y_s VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+Cw0 CORE_EN NB 2.64675e-15
+.ends
+"""
+    deck = "core\nxcore vdd 0 nb pb en on out_s out_t lesam_core\n.control\nop\n.endc\n.end\n"
+    devices = aging.find_finger_devices(deck, netlist, "lesam_core", "OUT_S")
+    assert devices == ["m.xcore.x6.msky130_fd_pr__pfet_01v8", "m.xcore.x35.msky130_fd_pr__pfet_01v8"]
