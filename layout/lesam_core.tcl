@@ -71,7 +71,12 @@ proc stub {channel net x y} {
     reach $channel $net $x
 }
 
-# one device with its guard ring's outer lower-left corner at x y; returns the ring's outer right edge and height
+# ring and terminal offsets follow the kit generator's own geometry
+proc ring_height {type w} {
+    return [expr {$w + ([string match pfet* $type] ? 1.83 : 1.74)}]
+}
+
+# one device, placed by the outer lower-left corner of its guard ring
 proc device {channel x y spec} {
     lassign $spec name type w l source gate drain body
     set pfet [string match pfet* $type]
@@ -120,7 +125,7 @@ proc device {channel x y spec} {
     if {$drain ne $body} {
         stub $channel $drain [expr {$cx + $sd}] $cy
     }
-    return [list [expr {$x + $l + 1.6}] [expr {$w + ($pfet ? 1.83 : 1.74)}]]
+    return [list [expr {$x + $l + 1.6}] [ring_height $type $w]]
 }
 
 # a row of devices on one ring baseline; "tie" joins a ring to the one before it with tap
@@ -129,7 +134,7 @@ proc row {channel x y devices} {
     foreach {gap spec} $devices {
         if {$gap eq "tie"} {
             set tap [expr {[string match pfet* [lindex $spec 1]] ? "nsd" : "psd"}]
-            set next_height [expr {[lindex $spec 2] + ([string match pfet* [lindex $spec 1]] ? 1.83 : 1.74)}]
+            set next_height [ring_height [lindex $spec 1] [lindex $spec 2]]
             rect $tap [expr {$x - 0.17}] $y [expr {$x + 0.44}] [expr {$y + min($height, $next_height)}]
             set gap 0.27
         }
@@ -166,7 +171,7 @@ for {set i 1} {$i <= 8} {incr i} {
 row ip_top 0 $ip_top_y $top_units
 row ip_bottom 0 $ip_bottom_y $bottom_units
 
-# follower pair in A-BB-A order with dummies; sense and twin wells float on their own sources
+# follower pair in A-BB-A order with dummies, each sense and twin well on its own source
 row pair 2.0 $pair_y {
     0     {xmros pfet_01v8 1 0.5 VDD CORE_EN OUT_S VDD}
     tie   {xmrys pfet_01v8 1 0.5 VDD CORE_EN Y_S VDD}
@@ -194,7 +199,8 @@ row sink 2.0 $sink_y {
     tie   {xmgnt nfet_01v8 0.5 0.15 VSS CORE_EN GATE_T VSS}
 }
 
-# MIM caps on Y; both plates leave on metal4, since metal3 must keep 1.2 um from a bottom plate
+# MIM caps on Y
+# both plates leave on metal4, because other metal3 must keep 1.2 um from a bottom plate
 foreach {name net x} {xccs Y_S 2.0 xcct Y_T 15.0} {
     box [q $x] 0 [q $x] 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 10 l 10
