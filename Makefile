@@ -52,16 +52,18 @@ build/tb/lesam_ctrl_tb.vvp: rtl/lesam_ctrl.sv tb/lesam_ctrl_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -o $@ $^
 
-# one bench at one corner, for example make bench-gain CORNER=slow
+# one bench at one corner, for example make bench-gain CORNER=slow; block benches that probe
+# devices of the core by name need SIM_FLAGS=--schematic, since the drawn core is renumbered
+SIM_FLAGS ?=
 bench-%: all
-	signoff sim $(CONFIG) $* --corner $(CORNER) -j $(JOBS)
+	signoff sim $(CONFIG) $* --corner $(CORNER) -j $(JOBS) $(SIM_FLAGS)
 
 # each block's shortest bench at the corner crossings, outside sign-off; the low-pass has no
 # supply, so fast and hot at low supply is the fast corner for it, and signoff runs it one
 # corner at a time
 crossings: all
-	signoff sim benches/crossings.toml $(filter-out blk_lpf,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
-	signoff sim $(CONFIG) $(filter-out blk_lpf,$(CROSSING_BENCHES)) --corner fast --at vdd=1.62 --samples 0 -j $(JOBS) --out build/signoff/crossings.fast_low
+	signoff sim benches/crossings.toml $(filter-out blk_lpf,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --schematic
+	signoff sim $(CONFIG) $(filter-out blk_lpf,$(CROSSING_BENCHES)) --corner fast --at vdd=1.62 --samples 0 -j $(JOBS) --schematic --out build/signoff/crossings.fast_low
 	for corner in $(subst $(comma), ,$(CROSSINGS)); do \
 	    signoff sim benches/crossings.toml blk_lpf --corner $$corner -j 1 --out build/signoff/crossings.lpf.$$corner || exit 1; \
 	done

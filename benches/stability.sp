@@ -47,8 +47,10 @@ cadct vrep 0 1p
 ccmpt vrep 0 0.3p
 
 * return ratio at each shunt M3: an ac current replaces its channel current and a vccs
-* cancels its gm behind a 0.2 mHz high-pass, so the dc point stays put. the cancellation
-* holds only to the model's reported gm, so the phase is read near the crossover alone
+* cancels its gm behind a 0.2 mHz high-pass, so the dc point stays put. gm comes from
+* two operating points with 2 nA moved out of M3 either way, because the drawn core's
+* devices are renumbered; the cancellation holds only to that gm, so the phase is read
+* near the crossover alone
 iinjs out_s xcore.foot_s dc 0 ac 0
 escopy hps 0 xcore.y_s xcore.foot_s 1
 chps hps hps2 1k
@@ -76,9 +78,10 @@ compose dbs values 150.4n 150.4n
 compose codes values 0 32 63
 let margin = vector(12)
 let crossing = vector(12)
-let m3 = vector(12)
 let gms = 0
 let gmt = 0
+let vgs_s = 0
+let vgs_t = 0
 
 let fixture = 0
 while fixture < 2
@@ -98,12 +101,18 @@ while fixture < 2
       let code = floor(code / 2)
       let bit = bit + 1
     end
+    alter iinjs dc = 2n
+    alter iinjt dc = 2n
     op
-    let {$store}.gms = @m.xcore.xm3s.msky130_fd_pr__nfet_01v8[gm]
-    let {$store}.gmt = @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[gm]
-    let slot = 6 * {$store}.fixture + 2 * {$store}.point
-    let {$store}.m3[slot] = @m.xcore.xm3s.msky130_fd_pr__nfet_01v8[id]
-    let {$store}.m3[slot + 1] = @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[id]
+    let {$store}.vgs_s = v(xcore.y_s) - v(xcore.foot_s)
+    let {$store}.vgs_t = v(xcore.y_t) - v(xcore.foot_t)
+    alter iinjs dc = -2n
+    alter iinjt dc = -2n
+    op
+    let {$store}.gms = 4n / (v(xcore.y_s) - v(xcore.foot_s) - {$store}.vgs_s)
+    let {$store}.gmt = 4n / (v(xcore.y_t) - v(xcore.foot_t) - {$store}.vgs_t)
+    alter iinjs dc = 0
+    alter iinjt dc = 0
     setplot $store
 
     foreach side 0 1
@@ -164,10 +173,9 @@ let fc_min_mhz = vecmin(crossing) / 1e6
 let fc_max_mhz = vecmax(crossing) / 1e6
 let pm_low_m3_code0_deg = vecmin(margin[6,7])
 let pm_low_m3_code63_deg = vecmin(margin[10,11])
-let m3_min_na = vecmin(m3) * 1e9
 let phase_margin_deg = vecmin(margin)
 print pm_sense_code0_deg pm_twin_code0_deg pm_sense_code32_deg pm_twin_code32_deg pm_sense_code63_deg pm_twin_code63_deg
-print pm_low_m3_code0_deg pm_low_m3_code63_deg m3_min_na
+print pm_low_m3_code0_deg pm_low_m3_code63_deg
 print fc_min_mhz fc_max_mhz phase_margin_deg
 .endc
 .end
