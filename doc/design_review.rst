@@ -58,7 +58,10 @@ Findings
      - ``benches/aging.py`` finds the sense fingers by their bulk net and
        alters each finger's delvto.
      - ``tests/test_aging.py`` (known finger count and answer, no sense
-       finger, garbled netlist); ``gain``.
+       finger, garbled netlist, a renumbered extracted core); ``gain`` on the
+       drawn core (30.07 mV at tt, fingers found as ``x6`` and ``x35``,
+       ``signoff sim signoff/lesam.toml gain --corner tt``); ``core_shift``
+       in ``signoff/lesam_core.toml``.
    * - R6
      - A comparator-driven SAR stops on one side of its threshold and leaves
        up to a full LSB.
