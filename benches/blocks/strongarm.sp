@@ -8,9 +8,9 @@ vclk clk_s 0 pulse(0 {vdd} 1u 3n 3n 497n 16u)
 rclk clk_s clk 1k
 
 * inputs
-* The differential steps half way between strobes: -2 mV sets Q low at the first strobe,
-* then +-0.5 and +-2 mV at 0.85 V and again at 1.1 V common mode.
-vcm cm 0 pwl(0 0.85 73u 0.85 73.1u 1.1)
+* the differential steps half way between strobes: -2 mV sets Q low at the first strobe,
+* then +-0.5 and +-2 mV at 0.85 V and again at 1.1 V common mode
+vcm cm 0 dc 0.85 ac 1 pwl(0 0.85 73u 0.85 73.1u 1.1)
 vdm dm 0 pwl(0 -2m 9u -2m 9.1u 0.5m 25u 0.5m 25.1u -0.5m 41u -0.5m 41.1u 2m 57u 2m 57.1u -2m
 + 73u -2m 73.1u 0.5m 89u 0.5m 89.1u -0.5m 105u -0.5m 105.1u 2m 121u 2m 121.1u -2m)
 vshift shift 0 dc 0
@@ -26,7 +26,7 @@ cinn inn 0 1p
 
 xdut vdd vss clk inp inn q lesam_strongarm
 
-* Q drives a logic input, fed apart so its leakage stays out of the comparator's figures
+* logic input on q, on a supply of its own to keep its leakage out of the comparator's figures
 vvdd_load vdd_load 0 {vdd}
 xload q vss vss vdd_load vdd_load q_load sky130_fd_sc_hd__buf_2
 
@@ -41,8 +41,7 @@ tran 1n 131u 0 20n
 meas tran supply find v(clk) at = 1.3u
 let half = supply / 2
 
-* decisions
-* Each strobe k follows a differential of known sign, and Q toggles at every strobe.
+* decisions, one expected level a strobe
 let expect = vector(9)
 let expect[0] = 0
 let expect[1] = 1
@@ -74,7 +73,7 @@ while k lt 9
   let decision = level gt half
   let wrong = wrong + (decision ne expect[k])
 
-  * Under mismatch a 0.5 mV step may not toggle Q, so time only the strobes that do.
+  * under mismatch a 0.5 mV step may not toggle Q, so only the strobes that do are timed
   if (k gt 0) and (decision ne previous)
     let t_clk = -1
     let t_q = -1
@@ -128,9 +127,9 @@ echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "idle_current_na = $&idle_current_na"
 
 * offset by binary search
-* One strobe per step from a fresh operating point, so no decision remembers the last.
-* Each tran opens a new plot, so the search state is carried in shell variables.
-* The differential already holds -2 mV from vdm before 9 us.
+* every step is one strobe from a fresh operating point, so no decision remembers the last
+* the search state lives in shell variables because each tran opens a new plot
+* vdm holds -2 mV until 9 us, which the result takes back out
 set threshold = $&half
 foreach common_shift 0 0.25
   alter vshift dc = $common_shift
@@ -160,6 +159,15 @@ foreach common_shift 0 0.25
     echo "offset_1v1_mv = $&offset_mv"
   end
 end
+
+* input capacitance at rest, both inputs moved together at 0.85 V
+alter vshift dc = 0
+alter vsearch dc = 0
+save inp inp_s
+ac lin 1 10k 10k
+let load = imag((v(inp_s) - v(inp)) / 300k / v(inp)) / (2 * pi * 10k)
+let input_cap_ff = (load - 1p) * 1e15
+echo "input_cap_ff = $&input_cap_ff"
 .endc
 
 .end
