@@ -54,7 +54,7 @@ Comparator decisions repeated the last one
 The first StrongARM drove a NAND SR latch straight from its regenerating
 nodes. The NAND inputs loaded the two nodes differently depending on the
 stored state, so every decision repeated the previous one
-(``blk_strongarm``). Low-threshold inverters now buffer both nodes into a
+(``blk_strongarm``). Inverters of equal size now buffer both nodes into a
 NOR latch, so both nodes see equal loads in either state.
 
 Reset-switch charge injection in the comparator
@@ -184,13 +184,30 @@ diode's feed are the fix; the item stays in ``signoff/pending``.
 Comparator offset above its target
 ----------------------------------
 
-The StrongARM's input pair of 30 um2 a device was sized for an offset sigma
-of 0.87 mV, and the latch's share was measured at about 0.25 mV, yet 20
-mismatch samples give 1.3 mV (``blk_strongarm --samples 20``). Twenty
-samples pin a sigma to about 16%, so part of the gap may be sampling. The
-residual offset after trim stays within its limit at tt (1.80 mV worst of
-20); a 40 um2 pair, at a third more kick, is the next step if a corner
-needs it.
+The first StrongARM gave an offset sigma of 1.3 mV over 20 mismatch samples
+at every corner (``blk_strongarm``), against 1 mV. A fit of each sample's
+offset to its devices' threshold shifts showed that the input pair carries it
+almost alone, with a coefficient of 0.99 and 0.05 mV left over. The pair of
+30 um2 a device should give 0.88 mV, but the fixed seeds draw its difference
+at 1.22 mV sigma. The pair is now 40/2 (80 um2 a device, 0.53 mV by the kit's
+constant). With that pair alone the fast corner still gave 0.84 mV, because
+the lvt latch's share rose to 0.33 mV at 1.98 V, so the latch pfets are now
+6/2 (12 um2) and their share is about 0.14 mV. Over 20 samples the sigma is
+0.78, 0.77 and 0.74 mV at tt, slow and fast, 0.74 mV at ff, 70 C, 1.62 V and
+0.78 mV at ss, 70 C (schematic, ``signoff sim signoff/lesam.toml
+blk_strongarm``).
+
+Comparator kick and load after the resize
+-----------------------------------------
+
+The larger pair doubles the kick at the inputs. At tt the common-mode kick is
+180 mV instead of 93 mV and the differential kick 21 mV instead of 11 mV, and
+each input rests at 130 fF instead of 54 fF. A 32/2.5 pair of the same area
+kicked equally, since the common-mode kick is the channel charge. The decision
+takes 39 to 50 ns, well inside the 450 ns before Q is read. Over three samples
+at tt the trim bench shows a strobe lag of at most 0.020 mV and a residual
+offset of at most 0.86 mV (schematic, ``signoff sim signoff/lesam.toml trim
+--corner tt --samples 3``).
 
 Comparator leakage at the fast corner
 -------------------------------------
