@@ -15,6 +15,16 @@ LESAM is a threshold-voltage aging monitor IP for SKY130, designed at transistor
                                                                                    ctrl ─CORE_EN, SENSE_ON─► core
 ```
 
+## Corners
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| slow | ss | 1.62 V | 0 C | high |
+| fast | ff | 1.98 V | 70 C | low |
+
+Rows with mismatch run 20 fixed-seed samples at each corner. The crossings that the ranges allow are run once outside sign-off by `make crossings`: ff at 1.62 V and 70 C, ss at 1.80 V and 70 C, ff at 1.98 V and 70 C with high resistors and capacitors, and ss at 1.62 V and 0 C with low ones (`benches/crossings.toml`). Their results are in `doc/design_review.rst`.
+
 ## Results
 
 All figures below are from the schematic (no layout is extracted yet) and come from one run of `signoff run signoff/lesam.toml` on this project's machine, which ended SIGNOFF OPEN with the four rows of `signoff/pending` open. Where a row covers several corners or samples, the worst value is given.
@@ -51,7 +61,14 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
 | `make test` | the same set-up, then the project's own tests (`pytest`), as `.ci/run` calls it |
 
-`.ci/run` installs what it uses, builds everything from source, runs `signoff run signoff/lesam.toml` whole, prints `signoff/pending`, and runs `make test`.
+`.ci/run` installs what it uses, builds everything from source (netlists, logic and the core's layout), runs `signoff run` whole on `signoff/lesam_core.toml` and then on `signoff/lesam.toml`, prints `signoff/pending`, and runs `make test`.
+
+| target | what it does |
+|---|---|
+| `make bench-NAME CORNER=slow` | one bench of `signoff/lesam.toml` at one corner (`SIM_FLAGS=--schematic` for the block benches that probe the core's devices by name) |
+| `make layout`, `make plot` | the core's GDS under `build/layout/`, and `doc/lesam_core_layout.png` from it |
+| `make crossings` | each block's shortest bench at the corner crossings |
+| `make heldcode` | trim at 27 C, then the zero reading with that code held at 0, 27 and 70 C |
 
 ## Tools
 
@@ -59,7 +76,9 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 |---|---|
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench; the logic runs in it through Icarus |
-| xschem | leaf-cell schematics, netlisted by `make` |
+| xschem | leaf-cell schematics and symbols, netlisted by `make` |
+| Magic 8.3 | the extractor core's layout, drawn by `layout/lesam_core.tcl` with the kit's device generators |
+| KLayout, Netgen | the core's DRC and LVS inside `signoff`; the layout plot (`make plot`, klayout module of `$PYTHON_EXE`) |
 | Icarus Verilog | the logic in d_cosim and its testbench |
 | SKY130 (sky130A under `$PDK_ROOT`) | device models, standard cells |
 
@@ -83,12 +102,13 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells, one block a file |
+| `xschem/` | leaf cells, one block a file, each with its symbol |
+| `layout/` | the extractor core in Magic Tcl |
 | `spice/` | the top level (`lesam.spice`) and the logic's d_cosim wrapper |
 | `rtl/`, `tb/` | the logic and its self-checking testbench |
 | `benches/` | ngspice decks, the aging-shift helper and the trim waveform reader |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes |
+| `signoff/` | the sign-off configurations (`lesam.toml` for the whole circuit, `lesam_core.toml` for the drawn core), the locked limits and the pending list |
+| `doc/` | design review, design notes, the core layout plot and its script |
 | `tests/` | own tests and their cases |
 
 The design review is in `doc/design_review.rst` and the failures met while designing are in `doc/design_notes.rst`. The source papers are "An energy-efficient threshold voltage extractor with the burst-mode operation and extended long-term variations using FVF" (sections 3.1 and 3.2, the switched-capacitor bias, the FVF extractor and the low-pass with replica branch) and "A Simple Circuit to Investigate Threshold Voltage Variation and Its Application in Monitoring NBTI Degradation" (section 2, the stressed and unstressed pair).
