@@ -148,6 +148,7 @@ linearize i(va) i(vmnb) i(vmpb) i(vmdb)
 let t_en = 2e-6
 let n = 100
 let len = length(time)
+let worst = 0
 let tm = time[n,len-1]
 foreach line nb pb db
   let x = i(vm$line)
@@ -157,6 +158,10 @@ foreach line nb pb db
   let out = abs(mm / fin - 1) gt 0.01
   let ts = (vecmax(tm * out) - t_en) * 1e6
   echo "{$line}_settle_us = $&ts"
+  if ts > worst
+    let worst = ts
+  end
 end
+echo "settle_worst_us = $&worst"
 .endc
 .end
