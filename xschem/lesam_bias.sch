@@ -98,7 +98,7 @@ C {lab_pin.sym} 1300 290 0 0 {name=l57 lab=SF}
 C {lab_pin.sym} 1300 230 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 1260 260 0 0 {name=l59 lab=PG}
 C {lab_pin.sym} 1300 260 0 0 {name=l60 lab=VDD}
-T {seven loop units, 100 nA; PG carries ten units in all, about 0.5 pF} 1320 200 0 0 0.2 0.2 {}
+T {seven loop units, 100 nA; PG carries eleven units in all, about 0.6 pF} 1320 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 260 0 0 {name=MF1 L=12 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 0 {name=l61 lab=SF}
 C {lab_pin.sym} 1620 230 0 0 {name=l62 lab=VDD}
