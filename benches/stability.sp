@@ -63,8 +63,9 @@ rhpt hpt2 0 1
 gcant out_t xcore.foot_t hpt2 0 0
 
 .control
-* fixture sets: design currents, then the lowest M3 current that the mismatch samples of
-* blk_bias give (NB and DB high, PB low)
+* fixture sets: the bias's typical currents at tt, then DB raised so that M3 carries about
+* 200 nA at the code ends (197 nA at slow), below the least that the currents of 20 mismatch
+* samples of blk_bias give at any corner (about 240 nA)
 save xcore.y_s xcore.foot_s xcore.y_t xcore.foot_t v(vdd)
 op
 let supply = v(vdd)
@@ -72,9 +73,9 @@ set first = $curplot
 setplot new
 set store = $curplot
 let vd = {$first}.supply
-compose nbs values 100n 100n
-compose pbs values 200n 200n
-compose dbs values 150.4n 150.4n
+compose nbs values 102.8n 102.8n
+compose pbs values 205.9n 205.9n
+compose dbs values 149.8n 166n
 compose codes values 0 32 63
 let margin = vector(12)
 let crossing = vector(12)
