@@ -8,7 +8,7 @@ JOBS ?= 2
 
 comma := ,
 CROSSINGS := slow_hot,fast_rc_high,slow_rc_low
-CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_strongarm blk_ctrl stability startup
+CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_strongarm blk_ctrl stability startup step
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
