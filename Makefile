@@ -70,7 +70,7 @@ crossings: all
 
 # zero reading with a code trimmed at 27 C and held at 0 and 70 C
 heldcode: all
-	signoff sim benches/crossings.toml heldcode --corner tt -j $(JOBS)
+	signoff sim benches/crossings.toml heldcode --corner tt -j $(JOBS) --samples 4
 
 # extractor core layout and its plot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
