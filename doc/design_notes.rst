@@ -169,17 +169,62 @@ taken 100 ns ahead of the edge, and the lag is the change of the reading
 over the 5 us before each strobe; at tt over 20 samples it is at most
 0.105 mV.
 
-DAC step follows the bias chain's mismatch
-------------------------------------------
+Trim step spread by the reference loop
+--------------------------------------
 
-Over 20 mismatch samples at tt the fitted DAC step ranges from 0.78 to
-2.1 mV (``trim``), although the units themselves match to about 1.5%. The DB
-line is the end of a mirror chain (loop unit, secondary diode, NB, PB copy,
-DB diode) built partly of small devices, and its mismatch scales every unit
-together. The trim still converges, because the search only needs a
-monotonic DAC, but the span drops to about 24 mV each way in the worst
-sample, below the planned 40 mV. Larger devices in the PB copy and the DB
-diode's feed are the fix; the item stays in ``signoff/pending``.
+The first bias ran its loop mirror and its secondary mirror with
+pfet_01v8_lvt units of W/L 1/4 in weak inversion. A ratio error e of the loop
+mirror moves I0 by about 2e/ln K, so over 20 samples at tt I0 spanned 3.2 to
+7.6 nA and the DB unit current 12.3 to 32.3 nA (sigma 25.7%), and the trim step
+0.78 to 2.41 mV. The loop now uses a 1:32 nfet pair (W/L 1/2 and 32/2,
+I0 = n UT ln 32 / Req, 14.3 nA at tt), every device on PG is a W/L 1/12 unit
+in moderate inversion, the cascode-bias copies are single units, and the DB
+feed MH is 11.75/12. Over 20 samples a corner I0 spans 12.3 to 15.6 nA at tt
+and the DB unit 15.5 to 23.1 nA (sigma 9.5% at tt, 11.3% at slow and 8.0% at
+fast, ``blk_bias``). More pfet area on PG would slow the loop's slow pole,
+whose time constant is already about 5 us at 14 nA, so the remaining spread
+is bounded by the settle count.
+
+The nominal step is 1.233 mV at tt, 1.414 mV at slow and 1.084 mV at fast
+(``step``). It scales as C R_T, and the slow corner pairs high MIM
+capacitance (+11.5%) and high res_high_po (+12.5%) with 0 C while fast pairs
+the low values with 70 C. The PTAT I0 cancels about half of that. Changing
+the DB ratio cannot help, since the nominal already sits between slow and
+fast, so the row ``dac_step`` stays open until a step current referenced to a
+res_high_po resistor is reviewed and built.
+
+Bias settling under mismatch
+----------------------------
+
+The first bias settled its DB line in 15 to 45 us over 20 samples at tt, and
+its lowest-I0 sample never settled within 60 us. With I0 raised to 14 nA, PG
+reduced to eleven units and the start-up kick XMS5 at L 4, the latest of NB,
+PB and DB stays within 1% of final 21.5 to 32.8 us after EN at tt, 25.4 to
+33.7 us at slow and 28.4 to 37.1 us at fast (``blk_bias``, 20 samples a
+corner). DB settles last, with its own time constant of about 3.4 us at slow
+set by the 64 DAC units.
+
+Temperature behaviour of the step
+---------------------------------
+
+The step 2 I_U R_T follows I0, which is n UT ln K C f, and R_T. It rises about
+20% from 27 to 70 C and falls 12.5% at 0 C at every corner (``step``). It is
+kept PTAT on purpose, because a flat step would spread +31% and -27% over the
+corners against the +13% and -13% measured. A held code therefore drifts by
+about 0.2 of its correction between 27 and 70 C (``make heldcode``).
+
+Start-up bench blind to a dead bias
+-----------------------------------
+
+The start-up bench timed each case until the current stayed within 5% of that
+run's own final value, so a loop that never started settled at once. With
+the kick device's gate on VSS the unit currents were 0.001 nA and below, and
+``bias_startup`` still read 70 us and passed. Each case is now timed until the
+current is also inside the expected window (60 to 160 nA), the final
+currents of every case have rows of their own, and a fifth case releases the
+loop from zero current with VDD and EN already up. The planted fault
+``startup_kick_open`` shows the repair: every corner then ends near 0 nA and
+``startup_level_low`` fails.
 
 Comparator offset above its target
 ----------------------------------
@@ -217,3 +262,38 @@ With its clock low the comparator draws 245 nA at ff, 1.98 V, 70 C
 chain, buffers and output latch. It adds to the stress-mode current, which
 is held to its own row (``stress_current``). Longer gates in those stages
 would cut it.
+
+Stability on the drawn core
+---------------------------
+
+The stability bench read M3's gm from the device by name, and on the drawn
+core the extracted devices are renumbered, so the bench stopped with "no such
+device". M3's gm now comes from two operating points with 2 nA moved out of
+M3 either way through the injection source. On the schematic this gives 67.95
+degrees at tt against 68.00 with the model's gm, and the drawn core gives
+66.4 degrees.
+
+Guard rings of neighbouring devices
+-----------------------------------
+
+The first core layout overlapped the generators' guard rings of neighbouring
+devices so that they would merge. The contact columns of two rings of
+different lengths do not line up, which gave 32 licon.2 errors in KLayout and
+Magic. The rings are now placed 0.27 um apart and joined by tap painted
+between them.
+
+MIM cap bottom plates
+---------------------
+
+The caps' bottom plates were first joined to the VSS track in metal3 beside
+the caps, which broke capm.2b_a (other metal3 within 1.2 um of a bottom plate)
+and capm.11. Both plates now leave on metal4, the top plate to its Y track and
+the bottom plate through the cap's own metal4 strip to VSS, with the nearest
+track 1.3 um away.
+
+Short-gate contacts
+-------------------
+
+The generator's unused top gate contact on the 0.15 um gates leaves a metal1
+pad under the minimum area (m1.6). The layout script widens that pad, since
+dropping the contact with ``topc 0`` moves the device inside its cell.

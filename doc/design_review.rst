@@ -153,7 +153,7 @@ Findings
        common mode.
      - minor
      - Added to the crossing runs.
-     - Crossing runs (not run yet, listed in ``signoff/pending``).
+     - ``make crossings``; the crossing table below.
    * - S1
      - A TRIM_START left high after the production search makes the next
        enable see a rising edge if the edge detector clears to 0, and the
@@ -173,14 +173,202 @@ Findings
      - ``current`` prints the sense device's VSG with STRESS_EN low and
        high (own row ``relaxed_before_trim``).
 
+Review of the first cut
+-----------------------
+
+Every netlist, bench and log of the first cut was read and its blocks were
+run again with mismatch. The findings below carry the id F. Figures are from
+the schematic unless a row says extracted, and name the command that made
+them (``signoff sim signoff/lesam.toml`` unless another configuration is
+named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The trim step was 1.54 mV on average and spanned 0.78 to 2.41 mV over
+       60 samples, because a ratio error e of the 1/4 loop mirror in weak
+       inversion enters I0 as 2e/ln 4 (I0 3.2 to 7.6 nA, DB unit sigma
+       25.7% over 20 samples at tt).
+     - serious
+     - Loop pair 1:32 (I0 = n UT ln 32 / Req, 14.3 nA at tt), every PG
+       device a 1/12 unit, single cascode-bias copies, DB feed MH 11.75/12.
+       The DB unit now spreads 8.0 to 11.3% sigma (``blk_bias``, 20
+       samples a corner) and the nominal step is 1.233 mV at tt. It is
+       1.414 mV at slow and 1.084 mV at fast, because the step follows the
+       MIM and res_high_po corners as C R_T. A step current referenced to a
+       res_high_po resistor would remove that, and changes the
+       architecture, so it waits for its own review. Own row ``dac_step``
+       stays in ``signoff/pending``.
+     - Own row ``dac_step`` (``trim``, 20 samples a corner); ``step`` at
+       every corner; ``blk_bias`` with samples.
+   * - F2
+     - The step is PTAT while the offset it cancels is flat, so a code
+       trimmed at 27 C and held drifts by about 0.16 of its correction at
+       70 C.
+     - minor
+     - Kept PTAT on purpose: a flat step would widen the corner spread of
+       the step from about 13% to about 30%. The step rises 20 to 21% from
+       27 to 70 C at every corner and crossing (``step``).
+     - Stretch own row ``step_drift`` (5%, unmet); ``make heldcode``.
+   * - F3
+     - The bias settled its DB line in up to 45 us over 20 samples at tt,
+       past the 40 us settle count, and the lowest-I0 sample never settled
+       in 60 us.
+     - serious
+     - I0 at 14 nA, lighter PG and A nodes, start-up kick XMS5 at L 4. The
+       latest line settles in at most 32.8, 33.7 and 37.1 us at tt, slow
+       and fast over 20 samples.
+     - Own row ``bias_settle`` (``blk_bias``, 20 samples a corner).
+   * - F4
+     - The comparator's offset sigma was 1.3 mV over 20 samples at every
+       corner against 1 mV, inside the trim loop at 3 sigma.
+     - serious
+     - Input pair 40/2 (80 um2 a device), lvt latch pfets 6/2. Sigma 0.78,
+       0.77 and 0.74 mV at tt, slow and fast, and 0.74 and 0.78 mV at the
+       two hot crossings.
+     - Own row ``comparator_offset`` (``blk_strongarm``, 20 samples a
+       corner); ``trim`` for the lag and residual.
+   * - F5
+     - The startup and enable benches timed settling against their own final
+       values, so a bias that never started (start-up kick XMS5 with its
+       gate on VSS) still read 70 us and met ``bias_startup``.
+     - serious
+     - Each start-up case is timed until its NB unit current is inside 60
+       to 160 nA and within 5% of its own final value, and the final
+       currents of every case carry own rows. A fifth case holds the loop at
+       zero current with VDD and EN up and releases it. The enable bench
+       prints the final VOUT and VREP, held to 0.75 to 1.25 V. With the kick
+       device left unconnected the NB unit current ends at -0.05 to 0.09 nA
+       at every corner and ``startup_level_low`` fails.
+     - Own rows ``startup_level_low``, ``startup_level_high``,
+       ``enable_level_low``, ``enable_level_high``; planted fault
+       ``startup_kick_open``.
+   * - F5a
+     - The stability bench fed DB at 150.4 nA from its fixture, so the
+       phase margin at the code ends was judged with about 315 nA in M3.
+     - minor
+     - Fixture currents from the reworked bias at tt, and a second set with
+       DB raised so that M3 carries 197 nA at the code ends at slow, below
+       the least that the bias's mismatch samples give. The margin is at
+       least 67.3 degrees in both sets at every corner and crossing.
+     - ``stability`` (row ``fvf_phase_margin``).
+   * - F6
+     - ``current.burst_ua`` averaged only the steady part of the burst (100
+       to 190 us).
+     - minor
+     - The figure is the mean from EN rising to the end of the reading;
+       the steady mean and the largest 1 us mean are printed beside it
+       (5.15, 5.19 and 41.4 uA at tt on the first cut's bias).
+     - ``current`` (row ``burst_current``).
+   * - F7
+     - Comments written as capitalised sentences, one signal with two names
+       (XU and busy, CMP_CLK and strobe), misleading comments, the own rows
+       in a sentence of the README, decks that included the corner's header
+       beside decks that relied on signoff for it, and leaf schematics with
+       no symbols.
+     - minor
+     - Comments in lower case and true, the logic's registers named as
+       their pins, the own rows in the README's results table, the aging
+       helper includes the header and netlist as signoff does, and a symbol
+       beside each leaf schematic.
+     - Reading of the files named; a test schematic that places the seven
+       symbols netlists with the pins in order.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, with ``make crossings`` (``benches/crossings.toml``;
+fast and hot at low supply is the fast corner at 1.62 V). Figures are from the
+schematic, without mismatch. No block stopped working and no row was missed,
+so no case was added as a row. The stretch row ``step_drift`` misses at every
+crossing as it does at the corners (F2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff 1.62 V 70 C
+     - ss 1.80 V 70 C
+     - ff 1.98 V 70 C, rc high
+     - ss 1.62 V 0 C, rc low
+   * - ``blk_nonoverlap``, phase gap (ns)
+     - 6.79
+     - 9.66
+     - 10.36
+     - 5.91
+   * - ``blk_bias``, latest line settled (us)
+     - 34.9
+     - 28.0
+     - 32.1
+     - 37.9
+   * - ``blk_bias``, burst current (uA)
+     - 0.69
+     - 0.98
+     - 0.92
+     - 0.60
+   * - ``startup``, worst start (us), NB unit (nA)
+     - 20.95, 97.7
+     - 17.21, 137.4
+     - 18.23, 126.1
+     - 22.08, 85.3
+   * - ``blk_core``, gain for 30 mV (mV), follower margin (mV)
+     - 30.06, 254
+     - 30.08, 244
+     - 30.05, 253
+     - 30.12, 343
+   * - ``stability``, worst phase margin (deg)
+     - 67.6
+     - 67.6
+     - 68.6
+     - 70.5
+   * - ``blk_trimdac``, step on its fixture (mV), worst DNL (mV)
+     - 1.162, 0.006
+     - 1.443, 0.001
+     - 1.547, 0.001
+     - 1.043, 0.032
+   * - ``step``, step with the real bias (mV), drift against 27 C (%)
+     - 1.064, 21.2
+     - 1.974, 19.7
+     - 1.863, 19.9
+     - 0.810, 21.0
+   * - ``blk_lpf``, corner (kHz), attenuation at 2 MHz (dB)
+     - as fast (no supply)
+     - 96.1, 35.9
+     - 89.6, 37.3
+     - 132.1, 30.1
+   * - ``blk_strongarm``, decision errors, delay (ns)
+     - 0, 40.4
+     - 0, 46.3
+     - 0, 41.3
+     - 0, 42.8
+   * - ``blk_ctrl``, search (us), code errors
+     - 96.40, 0
+     - 96.40, 0
+     - 96.40, 0
+     - 96.40, 0
+
+The bias settles last at ss, 0 C with low passives, where I0 is lowest
+(11.5 nA); 37.9 us leaves little of the 40 us count for mismatch there. The
+step with the real bias spans 0.81 to 1.97 mV over the crossings, so the trim
+range spans about 25 to 62 mV each way, above the 16.5 mV of a 5-sigma
+offset.
+
 Headroom
 --------
 
 Margin beyond saturation, VDS - VDSAT in magnitude, of each analog device
 group at the slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C) corners. The
 figures are from the schematic, read with ``show`` from the block benches
-named (``blk_bias`` at the end of a 40 us transient, ``blk_core`` at code 32
-from its bias fixture). Switches, logic gates and the dynamic comparator have
+named (the reworked ``blk_bias`` at 60 us of its transient, ``blk_core`` at
+code 32 from its bias fixture). Switches, logic gates and the dynamic comparator have
 no bias point and are not listed; the comparator's regeneration at 1.62 V was
 shown instead at slow and at ff, 70 C, 1.62 V (``blk_strongarm``).
 
@@ -192,25 +380,17 @@ shown instead at slow and at ff, 70 C, 1.62 V (``blk_strongarm``).
      - Slow (mV)
      - Fast (mV)
    * - lesam_bias
-     - PC stack feeds
-     - 282
-     - above 264
+     - smallest of the loop and its copies (MC1 at slow)
+     - 340
+     - above 155
    * - lesam_bias
-     - line cascodes MFC, MGC, MHC
-     - 342, 415, 411
-     - above 264
+     - loop mirror MP1, MP2
+     - above 340
+     - 155
    * - lesam_bias
-     - 4x diode of node B, MN1
-     - 394, 445
-     - 259, above 264
-   * - lesam_bias
-     - DB feed MH, PB diode MPB
-     - above 445
-     - 235, 244
-   * - lesam_bias
-     - loop diode MP3, PC stack diode MC2 (diodes)
-     - above 445
-     - 129, 191
+     - PC stack diode MC2, DB feed MH
+     - above 340
+     - 167, 193
    * - lesam_core
      - sense and twin followers
      - 343
