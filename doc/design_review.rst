@@ -361,6 +361,32 @@ step with the real bias spans 0.81 to 1.97 mV over the crossings, so the trim
 range spans about 25 to 62 mV each way, above the 16.5 mV of a 5-sigma
 offset.
 
+Held code over temperature
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The code found by a trim at tt, 1.8 V and 27 C was held through CODE_IN and
+the zero reading taken again at 0 and 70 C (``make heldcode``, four mismatch
+samples, extracted core with the other blocks as schematics). The stored codes
+were 27 to 34. The step with the real bias is 1.079, 1.233 and 1.490 mV at 0,
+27 and 70 C (``step`` at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Zero reading, range over the samples (mV)
+     - -1.07 to 0.55
+     - -0.68 to 0.92
+     - -1.68 to 1.52
+   * - Largest change against 27 C, worst sample (mV)
+     - 1.15
+     -
+     - 1.15
+
+
 Headroom
 --------
 
