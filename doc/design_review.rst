@@ -367,7 +367,8 @@ Held code over temperature
 The code found by a trim at tt, 1.8 V and 27 C was held through CODE_IN and
 the zero reading taken again at 0 and 70 C (``make heldcode``, four mismatch
 samples, extracted core with the other blocks as schematics). The stored codes
-were 27 to 34. The step with the real bias is 1.079, 1.233 and 1.490 mV at 0,
+were 27 to 34, and the largest change came from the sample trimmed to code
+27, the largest correction of the four. The step with the real bias is 1.079, 1.233 and 1.490 mV at 0,
 27 and 70 C (``step`` at tt).
 
 .. list-table::
@@ -381,9 +382,9 @@ were 27 to 34. The step with the real bias is 1.079, 1.233 and 1.490 mV at 0,
      - -1.07 to 0.55
      - -0.68 to 0.92
      - -1.68 to 1.52
-   * - Largest change against 27 C, worst sample (mV)
-     - 1.15
-     -
+   * - Largest change against 27 C over the samples, magnitude (mV)
+     - 0.70
+     - 0
      - 1.15
 
 
