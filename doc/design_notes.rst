@@ -297,3 +297,46 @@ Short-gate contacts
 The generator's unused top gate contact on the 0.15 um gates leaves a metal1
 pad under the minimum area (m1.6). The layout script widens that pad, since
 dropping the contact with ``topc 0`` moves the device inside its cell.
+
+Sign-off run time
+-----------------
+
+The first clean-clone CI run took 64 minutes on 8 cores (468 CPU minutes),
+against an aim of 30. Nearly all of it is whole-circuit transients, where
+ngspice spends its time in device evaluation at the clock and phase edges, so
+the levers are the points and iterations there, not the solver. Each lever
+was tried on one bench at one corner and kept only where no reading moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Time ratio
+     - Change of the readings
+     - Kept
+   * - KLU in place of the default sparse solver (``current`` at tt, this
+       project's run; also on ``gain`` at tt at the review)
+     - 0.90 (0.86 on ``gain``)
+     - ``burst_ua`` 5.1523 uA both ways; stress-mode current 44.70 to
+       44.26 nA; largest 1 us mean 41.40 to 41.42 uA; ``gain`` identical
+     - yes
+   * - reltol 1e-3 with KLU (``gain`` and ``supply``, review)
+     - 0.42
+     - ``supply`` at slow, code 0 at 1.62 V, moved from -23.81 to -24.72 mV
+     - no
+   * - method gear (``gain``, review)
+     - 1.10
+     - not read
+     - no
+   * - 100 ns print step in place of 10 ns (``gain``, review)
+     - 0.95
+     - not read; the step also caps the internal time step and sets the
+       grid of the linearised current and trim readers
+     - no
+   * - device bypass (first cut)
+     - not kept
+     - up to 1 mV of numerical ripple
+     - no
+
+The lever figures marked review were measured on the first cut and were not
+run again here.
