@@ -302,7 +302,53 @@ Sign-off run time
 -----------------
 
 The first clean-clone CI run took 64 minutes on 8 cores (468 CPU minutes),
-against an aim of 30. Nearly all of it is whole-circuit transients, where
+against an aim of 30. The run with the drawn core, the reworked bias and the
+new rows took 66 minutes (501 CPU minutes, ``.ci/run`` on a clean clone at
+commit 8370709). Its CPU by bench, taken from the file times of each run
+folder (one ngspice thread a run, so wall time is CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - ``trim`` (20 samples at each corner)
+     - 60
+     - 248.6
+   * - ``enable`` (four analyses a corner)
+     - 3
+     - 55.9
+   * - ``supply`` (four analyses a corner)
+     - 3
+     - 48.3
+   * - ``blk_bias`` (row ``bias_settle``, 20 samples at each corner)
+     - 60
+     - 38.7
+   * - ``function`` (two analyses a corner)
+     - 3
+     - 25.7
+   * - ``gain`` (two analyses a corner)
+     - 3
+     - 24.5
+   * - ``ripple``
+     - 3
+     - 14.8
+   * - ``current``
+     - 3
+     - 12.2
+   * - ``blk_strongarm`` (row ``comparator_offset``)
+     - 60
+     - 11.9
+   * - ``startup``, and again under the fault ``startup_kick_open``
+     - 3 and 3
+     - 10.8 and about 11
+   * - ``step``, ``stability``, ``logic``
+     - 7
+     - 4.7
+
+Half of the CPU goes into the 60 trim searches, each a whole-circuit
+transient of 150 us that no row allows to be shortened. Nearly all of it is whole-circuit transients, where
 ngspice spends its time in device evaluation at the clock and phase edges, so
 the levers are the points and iterations there, not the solver. Each lever
 was tried on one bench at one corner and kept only where no reading moved.
