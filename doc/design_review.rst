@@ -214,8 +214,9 @@ named).
        70 C.
      - minor
      - Kept PTAT on purpose: a flat step would widen the corner spread of
-       the step from about 13% to about 30%. The step rises 20 to 21% from
-       27 to 70 C at every corner and crossing (``step``).
+       the step from about 13% to about 30%. The step rises about 20% from
+       27 to 70 C at every corner and crossing (``step``), and a held code
+       moved the zero reading by up to 1.15 mV at 70 C over four samples.
      - Stretch own row ``step_drift`` (5%, unmet); ``make heldcode``.
    * - F3
      - The bias settled its DB line in up to 45 us over 20 samples at tt,
@@ -265,7 +266,7 @@ named).
      - minor
      - The figure is the mean from EN rising to the end of the reading;
        the steady mean and the largest 1 us mean are printed beside it
-       (5.15, 5.19 and 41.4 uA at tt on the first cut's bias).
+       (4.86, 5.21 and 18.7 uA at tt, ``current``).
      - ``current`` (row ``burst_current``).
    * - F7
      - Comments written as capitalised sentences, one signal with two names
@@ -278,8 +279,8 @@ named).
        their pins, the own rows in the README's results table, the aging
        helper includes the header and netlist as signoff does, and a symbol
        beside each leaf schematic.
-     - Reading of the files named; a test schematic that places the seven
-       symbols netlists with the pins in order.
+     - Reading of the files named; a test schematic, not kept, that placed
+       the seven symbols netlisted with the pins in order.
 
 Crossings
 ---------

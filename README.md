@@ -27,30 +27,44 @@ Rows with mismatch run 20 fixed-seed samples at each corner. The crossings that 
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet) and come from one run of `signoff run signoff/lesam.toml` on this project's machine, which ended SIGNOFF OPEN with the four rows of `signoff/pending` open. Where a row covers several corners or samples, the worst value is given.
+The figures below come from one run of `.ci/run` on a clean clone of commit 8370709 with an empty HOME: `signoff run signoff/lesam_core.toml` ended SIGNOFF PASS and `signoff run signoff/lesam.toml` ended SIGNOFF OPEN, with every failing item on `signoff/pending`. Whole-circuit benches simulate the drawn core as extracted by Magic (capacitance only) and every other block as its schematic, which signoff reports as "on the schematic". Where a row covers several corners or samples, the range and the worst value are given.
 
 | row | limit | result | corners | from |
 |---|---|---|---|---|
-| gain_30mv, output change for a 30 mV shift | 27 to 33 mV | 30.06 to 30.12 mV | tt, slow, fast | schematic |
-| offset_trimmed, residual offset after trim | at most 6 mV | 2.23 mV | 20 samples at each corner | schematic |
-| offset_trimmed_stretch (stretch) | at most 3 mV | 2.23 mV | 20 samples at each corner | schematic |
-| offset_untrimmed (reported) | at most 39.375 mV | 7.62 mV | 20 samples at each corner | schematic |
-| ripple_pp, output ripple | at most 3 mV | 0.0066 mV | tt, slow, fast | schematic |
-| trim_time, search after its start | at most 120 us | 96.13 us | 20 samples at each corner | schematic |
-| valid_time, output valid after enable | at most 150 us | 48.70 us | tt, slow, fast | schematic |
-| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 1.02 mV | tt, slow, fast | schematic |
-| burst_current, supply current in a burst | at most 20 uA | 5.19 uA (logic not included) | tt | schematic |
-| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.83 mV | tt | schematic |
-| function, the same at every corner | 25.75 to 34.25 mV | 29.24 to 30.83 mV | tt, slow, fast | schematic |
-| fvf_phase_margin | at least 45 deg | 67.4 deg | tt, slow, fast | schematic |
-| bias_startup | at most 100 us | 20.62 us | tt, slow, fast | schematic |
+| core_gain_30mv, core alone, OUT_S minus OUT_T for 30 mV | 27 to 33 mV | 30.10 to 30.12 mV | tt, slow, fast | extracted core |
+| gain_30mv, output change for a 30 mV shift | 27 to 33 mV | 30.06 to 30.12 mV | tt, slow, fast | extracted core in the schematic |
+| offset_trimmed, residual offset after trim | at most 6 mV | 1.37 mV worst | 20 samples at each corner | extracted core in the schematic |
+| offset_trimmed_stretch (stretch) | at most 3 mV | 1.37 mV worst | 20 samples at each corner | extracted core in the schematic |
+| offset_untrimmed (reported) | at most 39.375 mV | 8.37 mV worst | 20 samples at each corner | extracted core in the schematic |
+| ripple_pp, output ripple | at most 3 mV | 0.014 mV worst | tt, slow, fast | extracted core in the schematic |
+| trim_time, search after its start | at most 120 us | 96.13 us worst | 20 samples at each corner | extracted core in the schematic |
+| valid_time, output valid after enable | at most 150 us | 48.2 to 48.9 us | tt, slow, fast | extracted core in the schematic |
+| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.58 to 1.60 mV | tt, slow, fast | extracted core in the schematic |
+| burst_current, mean from EN to the end of the reading | at most 20 uA | 4.86 uA (logic not included) | tt | extracted core in the schematic |
+| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.71 mV | tt | extracted core in the schematic |
+| function, the same at every corner | 25.75 to 34.25 mV | 29.37 to 30.71 mV | tt, slow, fast | extracted core in the schematic |
+| fvf_phase_margin, worst of both loops, codes 0, 32, 63, two bias sets | at least 45 deg | 65.97 to 68.60 deg | tt, slow, fast | extracted core in the schematic |
+| bias_startup | at most 100 us | 16.3 to 19.4 us | tt, slow, fast | schematic |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic | RTL in Icarus |
 | model_gain_error | at most 3 % | open: no model yet | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | open: no flow yet | | |
+| stress_current (own), supply current with EN low | at most 1000 nA | 23.4 to 502 nA | tt, slow, fast | extracted core in the schematic |
+| stress_drop (own), sense VSG below VDD, STRESS_EN high | at most 20 mV | 0.053 mV worst | tt, slow, fast | extracted core in the schematic |
+| relaxed_before_trim (own), sense VSG with STRESS_EN low | at most 20 mV | 0.0012 mV worst | tt, slow, fast | extracted core in the schematic |
+| startup_level_low, startup_level_high (own), NB unit at the end of every start-up case | 60 to 160 nA | 99.4 to 109.4 nA | tt, slow, fast | schematic |
+| enable_level_low, enable_level_high (own), final VOUT and VREP | 0.75 to 1.25 V | 0.819 to 1.017 V | tt, slow, fast | extracted core in the schematic |
+| strobe_lag (own), reading's change over the 5 us before a strobe | at most 0.3 mV | 0.042 mV worst | 20 samples at each corner | extracted core in the schematic |
+| held_trim_start (own), strobes with TRIM_START held high at enable | 0 | 0 | logic | RTL in Icarus |
+| comparator_offset (own), sigma at 0.85 V common mode | at most 1 mV | 0.74 to 0.78 mV | 20 samples at each corner | schematic |
+| bias_settle (own), latest bias line within 1% from EN | at most 40 us | 36.6 us worst | 20 samples at each corner | schematic |
+| dac_step (own), trim step fitted from the search | 1.0 to 1.5 mV | open: 0.95 to 1.84 mV, 10 of 60 outside | 20 samples at each corner | extracted core in the schematic |
+| step_drift (own, stretch), step at 0 or 70 C against 27 C | at most 5 % | 20.1 to 20.8 % (unmet) | tt, slow, fast | schematic |
 
-The project's own rows for the review findings: stress-mode supply current 504.6 nA at fast (at most 1000 nA), sense device's stress VSG 0.064 mV below the supply (at most 20 mV), sense VSG 0.0012 mV with STRESS_EN low (at most 20 mV), reading's change over the 5 us before a strobe 0.105 mV (at most 0.3 mV, 20 samples at each corner), and no strobe after an enable with TRIM_START held high.
+The drawn core measures 56.3 by 57.5 um (3236 um2) with 345 fF of extracted wiring capacitance, and passes DRC in KLayout and Magic and LVS. Two planted faults were caught: a sense finger's well tie left out of the layout (LVS) and the bias's start-up kick device left unconnected (`startup_level_low`). The design review, the crossing runs and the held-code readings are in `doc/design_review.rst`, and the run time by bench is in `doc/design_notes.rst`.
 
-One 200 us whole-circuit transient at tt (the ripple bench, `signoff sim signoff/lesam.toml ripple --corner tt`) took 313 s of CPU on one thread, against the plan's budget of 60 s. The whole sign-off run took 468 CPU minutes, 62 minutes on 8 cores.
+![Core layout](doc/lesam_core_layout.png)
+
+*The extractor core as drawn by `layout/lesam_core.tcl`: I_P units in two rows at the top, the A-BB-A follower row with its dummies, the nfet row, and the two MIM caps (`make plot`).*
 
 ## Set-up and use
 
@@ -58,7 +72,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 
 | command | what it does |
 |---|---|
-| `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
+| `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim and the core's layout, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
 | `make test` | the same set-up, then the project's own tests (`pytest`), as `.ci/run` calls it |
 
 `.ci/run` installs what it uses, builds everything from source (netlists, logic and the core's layout), runs `signoff run` whole on `signoff/lesam_core.toml` and then on `signoff/lesam.toml`, prints `signoff/pending`, and runs `make test`.
