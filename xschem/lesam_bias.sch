@@ -98,7 +98,7 @@ C {lab_pin.sym} 1300 290 0 0 {name=l57 lab=SF}
 C {lab_pin.sym} 1300 230 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 1260 260 0 0 {name=l59 lab=PG}
 C {lab_pin.sym} 1300 260 0 0 {name=l60 lab=VDD}
-T {seven loop units, 100 nA; PG carries eleven units in all, about 0.6 pF} 1320 200 0 0 0.2 0.2 {}
+T {seven loop units, 100 nA; PG carries twelve units in all, about 0.65 pF} 1320 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 260 0 0 {name=MF1 L=12 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 0 {name=l61 lab=SF}
 C {lab_pin.sym} 1620 230 0 0 {name=l62 lab=VDD}
@@ -179,16 +179,10 @@ C {lab_pin.sym} 2900 550 0 0 {name=l117 lab=PB}
 C {lab_pin.sym} 2900 490 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 2860 520 0 0 {name=l119 lab=PB}
 C {lab_pin.sym} 2900 520 0 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MH L=12 W=11.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l121 lab=SH}
-C {lab_pin.sym} 20 750 0 0 {name=l122 lab=VDD}
-C {lab_pin.sym} -20 780 0 0 {name=l123 lab=PB}
-C {lab_pin.sym} 20 780 0 0 {name=l124 lab=VDD}
-T {L 12 for matching (141 um2, 0.9 mV sigma), W sets DB to 8 I_U, 150 nA at tt} 40 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 780 0 0 {name=MHC L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 810 0 0 {name=l125 lab=DB}
 C {lab_pin.sym} 340 750 0 0 {name=l126 lab=SH}
-C {lab_pin.sym} 300 780 0 0 {name=l127 lab=PC}
+C {lab_pin.sym} 300 780 0 0 {name=l127 lab=RC}
 C {lab_pin.sym} 340 780 0 0 {name=l128 lab=VDD}
 T {cascode} 360 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 780 0 0 {name=MDB0 L=12 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -318,3 +312,223 @@ C {lab_pin.sym} 1620 1270 0 0 {name=l221 lab=NC}
 C {lab_pin.sym} 1620 1330 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 1580 1300 0 0 {name=l223 lab=ENB}
 C {lab_pin.sym} 1620 1300 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MQ1A L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l225 lab=VDD}
+C {lab_pin.sym} 20 1590 0 0 {name=l226 lab=RM1}
+C {lab_pin.sym} -20 1560 0 0 {name=l227 lab=RP}
+C {lab_pin.sym} 20 1560 0 0 {name=l228 lab=VDD}
+T {resistor loop mirror, two W/L 4/20 in series: strong inversion and long L, about 1% sigma} 40 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1560 0 0 {name=MQ1B L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 340 1530 0 0 {name=l229 lab=RM1}
+C {lab_pin.sym} 340 1590 0 0 {name=l230 lab=RG1}
+C {lab_pin.sym} 300 1560 0 0 {name=l231 lab=RP}
+C {lab_pin.sym} 340 1560 0 0 {name=l232 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1560 0 0 {name=MQ2A L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 660 1530 0 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 660 1590 0 0 {name=l234 lab=RM2}
+C {lab_pin.sym} 620 1560 0 0 {name=l235 lab=RP}
+C {lab_pin.sym} 660 1560 0 0 {name=l236 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1560 0 0 {name=MQ2B L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 1530 0 0 {name=l237 lab=RM2}
+C {lab_pin.sym} 980 1590 0 0 {name=l238 lab=RP2}
+C {lab_pin.sym} 940 1560 0 0 {name=l239 lab=RP}
+C {lab_pin.sym} 980 1560 0 0 {name=l240 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1560 0 0 {name=MQ3A L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 1530 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 1300 1590 0 0 {name=l242 lab=RM3}
+C {lab_pin.sym} 1260 1560 0 0 {name=l243 lab=RP}
+C {lab_pin.sym} 1300 1560 0 0 {name=l244 lab=VDD}
+T {DB feed, the loop current into the 8-unit DB diode} 1320 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1560 0 0 {name=MQ3B L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 0 {name=l245 lab=RM3}
+C {lab_pin.sym} 1620 1590 0 0 {name=l246 lab=SH}
+C {lab_pin.sym} 1580 1560 0 0 {name=l247 lab=RP}
+C {lab_pin.sym} 1620 1560 0 0 {name=l248 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 1560 0 0 {name=MQ1C L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1940 1530 0 0 {name=l249 lab=RG1}
+C {lab_pin.sym} 1940 1590 0 0 {name=l250 lab=RG}
+C {lab_pin.sym} 1900 1560 0 0 {name=l251 lab=RC}
+C {lab_pin.sym} 1940 1560 0 0 {name=l252 lab=VDD}
+T {cascodes on RC, every mirror stack at the same VSD} 1960 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1560 0 0 {name=MQ2C L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 1530 0 0 {name=l253 lab=RP2}
+C {lab_pin.sym} 2260 1590 0 0 {name=l254 lab=RP}
+C {lab_pin.sym} 2220 1560 0 0 {name=l255 lab=RC}
+C {lab_pin.sym} 2260 1560 0 0 {name=l256 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=MQBA L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l257 lab=VDD}
+C {lab_pin.sym} 20 1850 0 0 {name=l258 lab=RMB}
+C {lab_pin.sym} -20 1820 0 0 {name=l259 lab=RC}
+C {lab_pin.sym} 20 1820 0 0 {name=l260 lab=VDD}
+T {RC diode, two W/L 2/20 in series: 120 mV beyond saturation on every stack and cascode} 40 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1820 0 0 {name=MQBB L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 340 1790 0 0 {name=l261 lab=RMB}
+C {lab_pin.sym} 340 1850 0 0 {name=l262 lab=RC}
+C {lab_pin.sym} 300 1820 0 0 {name=l263 lab=RC}
+C {lab_pin.sym} 340 1820 0 0 {name=l264 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1820 0 0 {name=MRB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1790 0 0 {name=l265 lab=RC}
+C {lab_pin.sym} 660 1850 0 0 {name=l266 lab=VSS}
+C {lab_pin.sym} 620 1820 0 0 {name=l267 lab=RG}
+C {lab_pin.sym} 660 1820 0 0 {name=l268 lab=VSS}
+T {loop current into RC} 680 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1820 0 0 {name=MR1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1790 0 0 {name=l269 lab=RG}
+C {lab_pin.sym} 980 1850 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 940 1820 0 0 {name=l271 lab=RG}
+C {lab_pin.sym} 980 1820 0 0 {name=l272 lab=VSS}
+T {1x of the 1:8 pair, weak inversion at 150 nA} 1000 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1820 0 0 {name=MR2_0 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1790 0 0 {name=l273 lab=RD}
+C {lab_pin.sym} 1300 1850 0 0 {name=l274 lab=RS}
+C {lab_pin.sym} 1260 1820 0 0 {name=l275 lab=RG}
+C {lab_pin.sym} 1300 1820 0 0 {name=l276 lab=VSS}
+T {8x, I = n UT ln 8 / R2} 1320 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1820 0 0 {name=MR2_1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1790 0 0 {name=l277 lab=RD}
+C {lab_pin.sym} 1620 1850 0 0 {name=l278 lab=RS}
+C {lab_pin.sym} 1580 1820 0 0 {name=l279 lab=RG}
+C {lab_pin.sym} 1620 1820 0 0 {name=l280 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1820 0 0 {name=MR2_2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 1790 0 0 {name=l281 lab=RD}
+C {lab_pin.sym} 1940 1850 0 0 {name=l282 lab=RS}
+C {lab_pin.sym} 1900 1820 0 0 {name=l283 lab=RG}
+C {lab_pin.sym} 1940 1820 0 0 {name=l284 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1820 0 0 {name=MR2_3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 1790 0 0 {name=l285 lab=RD}
+C {lab_pin.sym} 2260 1850 0 0 {name=l286 lab=RS}
+C {lab_pin.sym} 2220 1820 0 0 {name=l287 lab=RG}
+C {lab_pin.sym} 2260 1820 0 0 {name=l288 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1820 0 0 {name=MR2_4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 1790 0 0 {name=l289 lab=RD}
+C {lab_pin.sym} 2580 1850 0 0 {name=l290 lab=RS}
+C {lab_pin.sym} 2540 1820 0 0 {name=l291 lab=RG}
+C {lab_pin.sym} 2580 1820 0 0 {name=l292 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1820 0 0 {name=MR2_5 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2900 1790 0 0 {name=l293 lab=RD}
+C {lab_pin.sym} 2900 1850 0 0 {name=l294 lab=RS}
+C {lab_pin.sym} 2860 1820 0 0 {name=l295 lab=RG}
+C {lab_pin.sym} 2900 1820 0 0 {name=l296 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1820 0 0 {name=MR2_6 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1790 0 0 {name=l297 lab=RD}
+C {lab_pin.sym} 3220 1850 0 0 {name=l298 lab=RS}
+C {lab_pin.sym} 3180 1820 0 0 {name=l299 lab=RG}
+C {lab_pin.sym} 3220 1820 0 0 {name=l300 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 1820 0 0 {name=MR2_7 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3540 1790 0 0 {name=l301 lab=RD}
+C {lab_pin.sym} 3540 1850 0 0 {name=l302 lab=RS}
+C {lab_pin.sym} 3500 1820 0 0 {name=l303 lab=RG}
+C {lab_pin.sym} 3540 1820 0 0 {name=l304 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 1820 0 0 {name=MR2C L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 1790 0 0 {name=l305 lab=RP}
+C {lab_pin.sym} 3860 1850 0 0 {name=l306 lab=RD}
+C {lab_pin.sym} 3820 1820 0 0 {name=l307 lab=NC}
+C {lab_pin.sym} 3860 1820 0 0 {name=l308 lab=VSS}
+T {cascode on NC, the step moves 2% over VDD without it} 3880 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R2_0 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2050 0 0 {name=l309 lab=RS}
+C {lab_pin.sym} 0 2110 0 0 {name=l310 lab=RR1}
+C {lab_pin.sym} -20 2080 0 0 {name=l311 lab=VSS}
+T {R2, fifteen segments drawn as R_T: step = n UT ln 8 / 60 at any res or cap corner} 40 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2080 0 0 {name=R2_1 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2050 0 0 {name=l312 lab=RR1}
+C {lab_pin.sym} 200 2110 0 0 {name=l313 lab=RR2}
+C {lab_pin.sym} 180 2080 0 0 {name=l314 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 2080 0 0 {name=R2_2 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2050 0 0 {name=l315 lab=RR2}
+C {lab_pin.sym} 400 2110 0 0 {name=l316 lab=RR3}
+C {lab_pin.sym} 380 2080 0 0 {name=l317 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 2080 0 0 {name=R2_3 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2050 0 0 {name=l318 lab=RR3}
+C {lab_pin.sym} 600 2110 0 0 {name=l319 lab=RR4}
+C {lab_pin.sym} 580 2080 0 0 {name=l320 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 2080 0 0 {name=R2_4 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2050 0 0 {name=l321 lab=RR4}
+C {lab_pin.sym} 800 2110 0 0 {name=l322 lab=RR5}
+C {lab_pin.sym} 780 2080 0 0 {name=l323 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 2080 0 0 {name=R2_5 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 2050 0 0 {name=l324 lab=RR5}
+C {lab_pin.sym} 1000 2110 0 0 {name=l325 lab=RR6}
+C {lab_pin.sym} 980 2080 0 0 {name=l326 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 2080 0 0 {name=R2_6 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2050 0 0 {name=l327 lab=RR6}
+C {lab_pin.sym} 1200 2110 0 0 {name=l328 lab=RR7}
+C {lab_pin.sym} 1180 2080 0 0 {name=l329 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1400 2080 0 0 {name=R2_7 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 2050 0 0 {name=l330 lab=RR7}
+C {lab_pin.sym} 1400 2110 0 0 {name=l331 lab=RR8}
+C {lab_pin.sym} 1380 2080 0 0 {name=l332 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 2080 0 0 {name=R2_8 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2050 0 0 {name=l333 lab=RR8}
+C {lab_pin.sym} 1600 2110 0 0 {name=l334 lab=RR9}
+C {lab_pin.sym} 1580 2080 0 0 {name=l335 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 2080 0 0 {name=R2_9 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2050 0 0 {name=l336 lab=RR9}
+C {lab_pin.sym} 1800 2110 0 0 {name=l337 lab=RR10}
+C {lab_pin.sym} 1780 2080 0 0 {name=l338 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2000 2080 0 0 {name=R2_10 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2050 0 0 {name=l339 lab=RR10}
+C {lab_pin.sym} 2000 2110 0 0 {name=l340 lab=RR11}
+C {lab_pin.sym} 1980 2080 0 0 {name=l341 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 2080 0 0 {name=R2_11 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 2050 0 0 {name=l342 lab=RR11}
+C {lab_pin.sym} 2200 2110 0 0 {name=l343 lab=RR12}
+C {lab_pin.sym} 2180 2080 0 0 {name=l344 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 2080 0 0 {name=R2_12 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2050 0 0 {name=l345 lab=RR12}
+C {lab_pin.sym} 2400 2110 0 0 {name=l346 lab=RR13}
+C {lab_pin.sym} 2380 2080 0 0 {name=l347 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 2080 0 0 {name=R2_13 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 2050 0 0 {name=l348 lab=RR13}
+C {lab_pin.sym} 2600 2110 0 0 {name=l349 lab=RR14}
+C {lab_pin.sym} 2580 2080 0 0 {name=l350 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 2080 0 0 {name=R2_14 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2050 0 0 {name=l351 lab=RR14}
+C {lab_pin.sym} 2800 2110 0 0 {name=l352 lab=VSS}
+C {lab_pin.sym} 2780 2080 0 0 {name=l353 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2340 0 0 {name=MRU L=12 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 0 {name=l354 lab=VDD}
+C {lab_pin.sym} 20 2370 0 0 {name=l355 lab=RK}
+C {lab_pin.sym} -20 2340 0 0 {name=l356 lab=PG}
+C {lab_pin.sym} 20 2340 0 0 {name=l357 lab=VDD}
+T {start-up, one PG unit pulls RK up} 40 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2340 0 0 {name=MRD L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 2310 0 0 {name=l358 lab=RK}
+C {lab_pin.sym} 340 2370 0 0 {name=l359 lab=VSS}
+C {lab_pin.sym} 300 2340 0 0 {name=l360 lab=DB}
+C {lab_pin.sym} 340 2340 0 0 {name=l361 lab=VSS}
+T {RK falls once DB is within about 100 mV of its level} 360 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2340 0 0 {name=MRK L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 2310 0 0 {name=l362 lab=RP}
+C {lab_pin.sym} 660 2370 0 0 {name=l363 lab=RG}
+C {lab_pin.sym} 620 2340 0 0 {name=l364 lab=RK}
+C {lab_pin.sym} 660 2340 0 0 {name=l365 lab=VSS}
+T {kick} 680 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2340 0 0 {name=MRP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2310 0 0 {name=l366 lab=VDD}
+C {lab_pin.sym} 980 2370 0 0 {name=l367 lab=DB}
+C {lab_pin.sym} 940 2340 0 0 {name=l368 lab=RK}
+C {lab_pin.sym} 980 2340 0 0 {name=l369 lab=VSS}
+T {DB precharge while RK is high} 1000 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2340 0 0 {name=MRKC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2310 0 0 {name=l370 lab=RC}
+C {lab_pin.sym} 1300 2370 0 0 {name=l371 lab=VSS}
+C {lab_pin.sym} 1260 2340 0 0 {name=l372 lab=RK}
+C {lab_pin.sym} 1300 2340 0 0 {name=l373 lab=VSS}
+T {cascodes on during the kick, since RC comes from the loop itself} 1320 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2340 0 0 {name=MRX1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2310 0 0 {name=l374 lab=VDD}
+C {lab_pin.sym} 1620 2370 0 0 {name=l375 lab=RP}
+C {lab_pin.sym} 1580 2340 0 0 {name=l376 lab=EN}
+C {lab_pin.sym} 1620 2340 0 0 {name=l377 lab=VDD}
+T {power-down} 1640 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 2340 0 0 {name=MRX2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 2310 0 0 {name=l378 lab=RG}
+C {lab_pin.sym} 1940 2370 0 0 {name=l379 lab=VSS}
+C {lab_pin.sym} 1900 2340 0 0 {name=l380 lab=ENB}
+C {lab_pin.sym} 1940 2340 0 0 {name=l381 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 2340 0 0 {name=MRX3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 2310 0 0 {name=l382 lab=RK}
+C {lab_pin.sym} 2260 2370 0 0 {name=l383 lab=VSS}
+C {lab_pin.sym} 2220 2340 0 0 {name=l384 lab=ENB}
+C {lab_pin.sym} 2260 2340 0 0 {name=l385 lab=VSS}

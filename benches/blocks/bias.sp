@@ -129,7 +129,6 @@ let i0_na = i0_avg * 1e9
 let nb_unit_na = -nb_avg * 1e9
 let pb_unit_na = pb_avg * 1e9
 let db_unit_na = -db_avg * 1e9
-let db_over_i0 = -db_avg / i0_avg
 let bias_burst_ua = -bias_avg * 1e6
 let clkgen_ua = -clk_avg * 1e6
 let bias_off_na = -bias_off * 1e9
@@ -138,7 +137,6 @@ echo "i0_na = $&i0_na"
 echo "nb_unit_na = $&nb_unit_na"
 echo "pb_unit_na = $&pb_unit_na"
 echo "db_unit_na = $&db_unit_na"
-echo "db_unit_over_i0 = $&db_over_i0"
 echo "bias_burst_ua = $&bias_burst_ua"
 echo "bias_disabled_na = $&bias_off_na"
 echo "nonoverlap_ua = $&clkgen_ua"
