@@ -190,8 +190,58 @@ The nominal step is 1.233 mV at tt, 1.414 mV at slow and 1.084 mV at fast
 capacitance (+11.5%) and high res_high_po (+12.5%) with 0 C while fast pairs
 the low values with 70 C. The PTAT I0 cancels about half of that. Changing
 the DB ratio cannot help, since the nominal already sits between slow and
-fast, so the row ``dac_step`` stays open until a step current referenced to a
-res_high_po resistor is reviewed and built.
+fast, so the DB line was given a reference of its own (next note).
+
+DAC current referenced to a resistor
+------------------------------------
+
+DB is now fed by a second self-biased loop in lesam_bias instead of a PB
+copy. A 1:8 nfet pair in weak inversion (W/L 4/4 units) carries R2 in the
+source of its 8x side, and R2 is fifteen res_high_po segments each drawn like
+R_T (W 0.35 um, L 32 um). The pfet_01v8_lvt mirror is two W/L 4/20 devices in
+series per branch, in strong inversion. The loop current n UT ln 8 / R2,
+about 147 nA at tt, flows into the 8-unit DB diode, so the step is
+n UT ln 8 R_T / (4 R2). The res_high_po corner, the MIM corner and the clock
+drop out of it, and only the PTAT term and the weak-inversion slope remain.
+Over 20 samples at tt the DB unit spans 17.7 to 19.3 nA, sigma 2.1%, against
+9.5% with the PB copy (``blk_bias``). The nominal step is 1.209 mV at tt
+(``step``).
+
+The change was reviewed before it was built (``doc/design_review.rst``, D1
+to D5), and three of its faults set the final loop. The mirror's cascodes
+were first gated from PC, which is sized for 14 nA in W/L 1/4 devices, and
+left the stacks 44 to 57 mV short of saturation at fast. They now take RC
+from a W/L 2/40 diode fed by a copy of the loop current. With a diode of
+three W/L 1/20 devices in series instead, the diode-side cascode MQ2C fell
+54 mV into triode at fast, so two W/L 2/20 devices are used. The kick was
+first gated by the SC loop's start-up node Y, which falls as soon as that
+loop runs, before the new loop has left zero. The new loop now has its own
+start-up node RK, pulled up by one PG unit and down by an nfet on DB once DB
+is within about 100 mV of its level, and an nfet follower precharges DB
+while RK is high, since I alone charges the 71 unit gates on DB too slowly
+for the 40 us count.
+
+DAC step moved with the supply
+------------------------------
+
+Without a cascode the drain of the 8x side follows VDD, and the nfet's DIBL
+at L 4 um raises the voltage across R2, so the step rose by 1.9 to 2.6% from
+1.62 to 1.98 V. At codes 0 and 63 that is 0.8 to 1.0 mV of reading, more than
+the supply row leaves. An nfet cascode on NC holds that drain, and the step
+changes by 0.2% from 1.62 to 1.98 V at tt (step deck at both supplies, run
+by hand).
+
+Resistor loop held off by its own cascodes
+------------------------------------------
+
+With both loops held at zero current and released (``startup``, case d) the
+DAC unit ended at 3.6 nA. RC is made from the loop's own current, so with
+the loop off RC floated high and cut the cascodes off, while the kick held
+RK high and the DB precharge held DB at RK minus a threshold, where the DB
+sensing nfet just balances the PG pull-up. An nfet on RK now pulls RC low
+during the kick, and case d ends at 18.4 nA like the other cases. The
+start-up bench judges the DAC unit current in every case against 12 to
+30 nA (rows ``startup_db_low`` and ``startup_db_high``).
 
 Bias settling under mismatch
 ----------------------------
@@ -199,19 +249,24 @@ Bias settling under mismatch
 The first bias settled its DB line in 15 to 45 us over 20 samples at tt, and
 its lowest-I0 sample never settled within 60 us. With I0 raised to 14 nA, PG
 reduced to eleven units and the start-up kick XMS5 at L 4, the latest of NB,
-PB and DB stays within 1% of final 21.5 to 32.8 us after EN at tt, 25.4 to
+PB and DB stayed within 1% of final 21.5 to 32.8 us after EN at tt, 25.4 to
 33.7 us at slow and 28.4 to 37.1 us at fast (``blk_bias``, 20 samples a
-corner). DB settles last, with its own time constant of about 3.4 us at slow
-set by the 64 DAC units.
+corner), with DB last. Since DB has its own loop, precharged during its
+kick, the latest line settles 23.9 to 29.6 us after EN at tt and DB 23.1 to
+25.2 us (``blk_bias``, 20 samples).
 
 Temperature behaviour of the step
 ---------------------------------
 
-The step 2 I_U R_T follows I0, which is n UT ln K C f, and R_T. It rises about
-20% from 27 to 70 C and falls 12.5% at 0 C at every corner (``step``). It is
-kept PTAT on purpose, because a flat step would spread +31% and -27% over the
-corners against the +13% and -13% measured. A held code therefore drifts by
-about 0.2 of its correction between 27 and 70 C (``make heldcode``).
+While DB followed I0 the step scaled as n UT ln K C f R_T and rose about 20%
+from 27 to 70 C. With the resistor loop it scales as n UT ln 8 R_T / R2, and
+it is 1.114, 1.209 and 1.362 mV at 0, 27 and 70 C (``step`` at tt), 12.7%
+up at 70 C. It is kept PTAT on purpose. A flat step would need a
+threshold-referenced term whose process spread would return part of the
+corner dependence just removed, while the PTAT step sits inside the 1.0 to
+1.5 mV of ``dac_step`` at both slow (0 C) and fast (70 C). A held code still
+drifts by about 0.13 of its correction between 27 and 70 C, and the stretch
+row ``step_drift`` (5%) stays unmet.
 
 Start-up bench blind to a dead bias
 -----------------------------------

@@ -282,6 +282,81 @@ named).
      - Reading of the files named; a test schematic, not kept, that placed
        the seven symbols netlisted with the pins in order.
 
+Review of the resistor-referenced DAC current
+---------------------------------------------
+
+Moving the DB line to a loop of its own changed the architecture, so the
+changed plan was reviewed before it was built by a reviewer who had only the
+specification and the plan. The reviewer rebuilt the loop from the plan's
+sizes in decks of its own (step 1.247 mV at tt, sigma 2.0% over 20 samples)
+and gave the five findings below (D). The covering runs are on the built
+bias; ``blk_bias`` and ``startup`` are ``signoff sim signoff/lesam.toml``
+benches, and the margins were read from a copy of the ``step`` deck at slow
+and fast with the devices' vds and vdsat saved, not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The mirror cascodes were gated from PC, which is sized for 14 nA in
+       W/L 1/4 devices. At fast the three mirror stacks were 44 to 57 mV
+       short of saturation, and 14 to 105 mV short with I0 at 10 to 18 nA.
+     - serious
+     - The loop makes its own cascode bias RC, a W/L 2/40 pfet_01v8_lvt
+       diode fed by a copy of the loop current.
+     - Margins at slow and fast: mirror stacks 124 and 148 mV, cascodes
+       131 mV or more, 8x side and its cascode 255 mV or more (Headroom).
+   * - D2
+     - The drain of the 8x side follows VDD, and DIBL raised the voltage
+       across R2, so the step rose 1.9, 2.2 and 2.6% from 1.62 to 1.98 V at
+       tt, slow and fast, 0.8 to 1.0 mV of reading at codes 0 and 63.
+     - serious
+     - nfet cascode on NC on the 8x side.
+     - Row ``supply_change`` at codes 0 and 63; ``step`` at 1.62 and
+       1.98 V (design notes).
+   * - D3
+     - The step is PTAT, so the plan's aim of 1.25 mV within 5% at every
+       corner fails (slow is at 0 C, fast at 70 C), and the first sizing
+       left 4% to the 1.5 mV limit at fast.
+     - serious for the aim, minor for the row
+     - The aim is dropped in favour of the row. The 8x side's cascode moves
+       the nominal step to about 1.11 and 1.36 mV at slow and fast, about
+       10% inside each limit.
+     - Row ``dac_step``, 20 samples at each corner; ``step`` at each corner.
+   * - D4
+     - Only the loop current charges DB and its 71 unit gates (2556 um2), so
+       even with the loop at full current DB reached 1% after 37.0, 44.2
+       and 29.4 us at tt, slow and fast.
+     - serious
+     - An nfet follower precharges DB while the start-up node RK is high.
+     - ``blk_bias``, 20 samples at tt: DB within 1% 23.1 to 25.2 us after
+       EN, the latest line 29.6 us; row ``bias_settle`` at each corner.
+   * - D5
+     - The kick followed Y of the SC loop, which falls as soon as that loop
+       runs, and RP carries about 3.9 pF, so the step was still 0 mV 58 us
+       after EN at slow in the reviewer's stand-in.
+     - serious
+     - Own start-up node RK, pulled up by one PG unit and down by an nfet on
+       DB, held high until DB is within about 100 mV of its level.
+     - ``startup``: the DAC unit current of every case against 12 to 30 nA
+       (rows ``startup_db_low``, ``startup_db_high``), with case d holding
+       both loops at zero.
+
+The reviewer also found no fault in the other devices' headroom, in the
+current with EN low (0.11 nA from VDD), in the noise (31 to 34 uV rms at
+code 63, 1 kHz to 10 MHz, R2's share 9.7 uV, an estimate from .noise) or in
+an EN toggle of 200 ns at fast. The slow VDD ramp was not covered by the
+reviewer's stand-in; ``startup`` case c covers it on the built bias. The
+case d run on the built bias then found the loop held off by its own
+cascodes (design notes), which the first three of these fixes did not
+cover.
+
 Crossings
 ---------
 
@@ -306,20 +381,20 @@ crossing as it does at the corners (F2).
      - 10.36
      - 5.91
    * - ``blk_bias``, latest line settled (us)
-     - 34.9
-     - 28.0
-     - 32.1
-     - 37.9
+     - 30.9
+     - 26.5
+     - 29.7
+     - 26.9
    * - ``blk_bias``, burst current (uA)
-     - 0.69
-     - 0.98
-     - 0.92
-     - 0.60
-   * - ``startup``, worst start (us), NB unit (nA)
-     - 20.95, 97.7
-     - 17.21, 137.4
-     - 18.23, 126.1
-     - 22.08, 85.3
+     - 1.28
+     - 1.37
+     - 1.29
+     - 1.14
+   * - ``startup``, worst start (us), NB unit (nA), DAC unit (nA)
+     - 21.95, 97.5, 22.9
+     - 20.19, 136.9, 18.3
+     - 19.48, 125.7, 17.1
+     - 23.58, 85.2, 20.9
    * - ``blk_core``, gain for 30 mV (mV), follower margin (mV)
      - 30.06, 254
      - 30.08, 244
@@ -336,10 +411,10 @@ crossing as it does at the corners (F2).
      - 1.547, 0.001
      - 1.043, 0.032
    * - ``step``, step with the real bias (mV), drift against 27 C (%)
-     - 1.064, 21.2
-     - 1.974, 19.7
-     - 1.863, 19.9
-     - 0.810, 21.0
+     - 1.363, 12.3
+     - 1.359, 12.8
+     - 1.352, 12.3
+     - 1.117, 12.9
    * - ``blk_lpf``, corner (kHz), attenuation at 2 MHz (dB)
      - as fast (no supply)
      - 96.1, 35.9
@@ -356,11 +431,16 @@ crossing as it does at the corners (F2).
      - 96.40, 0
      - 96.40, 0
 
-The bias settles last at ss, 0 C with low passives, where I0 is lowest
-(11.5 nA); 37.9 us leaves little of the 40 us count for mismatch there. The
-step with the real bias spans 0.81 to 1.97 mV over the crossings, so the trim
-range spans about 25 to 62 mV each way, above the 16.5 mV of a 5-sigma
-offset.
+The rows of ``blk_bias``, ``startup`` and ``step`` were run again on the
+bias with the resistor-referenced DAC current (``signoff sim
+benches/crossings.toml blk_bias startup step`` at the three crossings with
+``--samples 0 --schematic``, and ``signoff sim signoff/lesam.toml`` with
+``--corner fast --at vdd=1.62`` for the first column); the other rows are
+from the earlier bias, whose NB and PB lines are unchanged. The latest bias
+line settles within 30.9 us at every crossing. The step with the real bias
+spans 1.12 to 1.36 mV over the crossings, since neither the passives nor the
+supply enter it, so the trim range spans about 35 to 43 mV each way, above
+the 16.5 mV of a 5-sigma offset.
 
 Held code over temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -396,7 +476,8 @@ Margin beyond saturation, VDS - VDSAT in magnitude, of each analog device
 group at the slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C) corners. The
 figures are from the schematic, read with ``show`` from the block benches
 named (the reworked ``blk_bias`` at 60 us of its transient, ``blk_core`` at
-code 32 from its bias fixture). Switches, logic gates and the dynamic comparator have
+code 32 from its bias fixture), and for the resistor loop from a copy of the
+``step`` deck at 45 us, not kept. Switches, logic gates and the dynamic comparator have
 no bias point and are not listed; the comparator's regeneration at 1.62 V was
 shown instead at slow and at ff, 70 C, 1.62 V (``blk_strongarm``).
 
@@ -416,9 +497,21 @@ shown instead at slow and at ff, 70 C, 1.62 V (``blk_strongarm``).
      - above 340
      - 155
    * - lesam_bias
-     - PC stack diode MC2, DB feed MH
+     - PC stack diode MC2
      - above 340
-     - 167, 193
+     - 167
+   * - lesam_bias
+     - resistor loop mirror stacks MQ1 to MQ3
+     - 124
+     - 148
+   * - lesam_bias
+     - resistor loop cascodes MQ1C, MQ2C, MHC
+     - 459
+     - 131
+   * - lesam_bias
+     - resistor loop pair MR1, MR2 and cascode MR2C
+     - 270
+     - 255
    * - lesam_core
      - sense and twin followers
      - 343

@@ -1,6 +1,6 @@
 # LESAM
 
-LESAM is a threshold-voltage aging monitor IP for SKY130, designed at transistor level. It reports the NBTI drift of a stressed pfet_01v8 sense device against an unstressed twin as an analog voltage, VOUT minus VREP, with a gain of one. Each device sits in a flipped-voltage-follower (FVF) extractor biased by a self-biased loop whose reference current is set by a switched-capacitor resistor of 10 MOhm (50 fF at 2 MHz). A 6-bit trim current DAC nulls the offset between the two paths. The trim code is found once at production test by a StrongARM comparator and a SystemVerilog SAR, stored off-block, and applied through pins at every enable. Between bursts the sense device sits under DC NBTI stress once STRESS_EN is raised, and the twin is relaxed.
+LESAM is a threshold-voltage aging monitor IP for SKY130, designed at transistor level. It reports the NBTI drift of a stressed pfet_01v8 sense device against an unstressed twin as an analog voltage, VOUT minus VREP, with a gain of one. Each device sits in a flipped-voltage-follower (FVF) extractor biased by a self-biased loop whose reference current is set by a switched-capacitor resistor of 10 MOhm (50 fF at 2 MHz). A 6-bit trim current DAC nulls the offset between the two paths. Its unit current comes from a second self-biased loop referenced to res_high_po segments drawn like the trim resistors, so its 1.2 mV step follows neither the resistor, capacitor nor clock corners. The trim code is found once at production test by a StrongARM comparator and a SystemVerilog SAR, stored off-block, and applied through pins at every enable. Between bursts the sense device sits under DC NBTI stress once STRESS_EN is raised, and the twin is relaxed.
 
 ```
  CLK ──► nonoverlap ──P1/P2──► screq (50 fF) ═══ bias ──NB/PB/DB──┬────────────┬────────────┐
