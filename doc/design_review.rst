@@ -447,10 +447,13 @@ Held code over temperature
 
 The code found by a trim at tt, 1.8 V and 27 C was held through CODE_IN and
 the zero reading taken again at 0 and 70 C (``make heldcode``, four mismatch
-samples, extracted core with the other blocks as schematics). The stored codes
-were 27 to 34, and the largest change came from the sample trimmed to code
-27, the largest correction of the four. The step with the real bias is 1.079, 1.233 and 1.490 mV at 0,
-27 and 70 C (``step`` at tt).
+samples, extracted core with the other blocks as schematics, on the bias
+with the resistor-referenced DAC current). The stored codes were 30 to 35,
+and the largest change came from the sample trimmed to code 35, the largest
+correction of the four. The step with the real bias is 1.114, 1.209 and
+1.362 mV at 0, 27 and 70 C (``step`` at tt). On the earlier bias, whose step
+rose 20% from 27 to 70 C, the largest change was 1.15 mV at 70 C over four
+samples trimmed to codes 27 to 34.
 
 .. list-table::
    :header-rows: 1
@@ -460,13 +463,13 @@ were 27 to 34, and the largest change came from the sample trimmed to code
      - 27 C
      - 70 C
    * - Zero reading, range over the samples (mV)
-     - -1.07 to 0.55
-     - -0.68 to 0.92
-     - -1.68 to 1.52
+     - -0.54 to 0.52
+     - -0.55 to 0.41
+     - -0.56 to 0.59
    * - Largest change against 27 C over the samples, magnitude (mV)
-     - 0.70
+     - 0.32
      - 0
-     - 1.15
+     - 0.54
 
 
 Headroom
