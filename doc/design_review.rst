@@ -199,13 +199,14 @@ named).
      - serious
      - Loop pair 1:32 (I0 = n UT ln 32 / Req, 14.3 nA at tt), every PG
        device a 1/12 unit, single cascode-bias copies, DB feed MH 11.75/12.
-       The DB unit now spreads 8.0 to 11.3% sigma (``blk_bias``, 20
-       samples a corner) and the nominal step is 1.233 mV at tt. It is
-       1.414 mV at slow and 1.084 mV at fast, because the step follows the
-       MIM and res_high_po corners as C R_T. A step current referenced to a
-       res_high_po resistor would remove that, and changes the
-       architecture, so it waits for its own review. Own row ``dac_step``
-       stays in ``signoff/pending``.
+       The DB unit then spread 8.0 to 11.3% sigma and the step followed the
+       MIM and res_high_po corners as C R_T (1.233, 1.414 and 1.084 mV at
+       tt, slow and fast), so 10 of 60 samples fell outside 1.0 to
+       1.5 mV. DB now has a loop of its own referenced to res_high_po
+       segments drawn like R_T (reviewed as D1 to D5), so the step is
+       n UT ln 8 R_T / (4 R2). Over 20 samples a corner it spans 1.162 to
+       1.251, 1.058 to 1.151 and 1.320 to 1.404 mV at tt, slow and fast
+       (sigma 2.0 to 2.5%), on the extracted core.
      - Own row ``dac_step`` (``trim``, 20 samples a corner); ``step`` at
        every corner; ``blk_bias`` with samples.
    * - F2
@@ -213,19 +214,20 @@ named).
        trimmed at 27 C and held drifts by about 0.16 of its correction at
        70 C.
      - minor
-     - Kept PTAT on purpose: a flat step would widen the corner spread of
-       the step from about 13% to about 30%. The step rises about 20% from
-       27 to 70 C at every corner and crossing (``step``), and a held code
-       moved the zero reading by up to 1.15 mV at 70 C over four samples.
+     - Kept PTAT on purpose. With the resistor-referenced DAC current the
+       step rises 12.3 to 12.9% from 27 to 70 C at every crossing
+       (``step``), against about 20% before, and a held code moved the zero
+       reading by up to 0.54 mV at 70 C over four samples (1.15 mV before).
      - Stretch own row ``step_drift`` (5%, unmet); ``make heldcode``.
    * - F3
      - The bias settled its DB line in up to 45 us over 20 samples at tt,
        past the 40 us settle count, and the lowest-I0 sample never settled
        in 60 us.
      - serious
-     - I0 at 14 nA, lighter PG and A nodes, start-up kick XMS5 at L 4. The
-       latest line settles in at most 32.8, 33.7 and 37.1 us at tt, slow
-       and fast over 20 samples.
+     - I0 at 14 nA, lighter PG and A nodes, start-up kick XMS5 at L 4, and
+       later DB on its own loop with a precharge during its kick. The latest
+       line settles in at most 29.6 us at tt over 20 samples
+       (``blk_bias``), and within 30.9 us at every crossing.
      - Own row ``bias_settle`` (``blk_bias``, 20 samples a corner).
    * - F4
      - The comparator's offset sigma was 1.3 mV over 20 samples at every
