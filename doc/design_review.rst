@@ -330,7 +330,9 @@ and fast with the devices' vds and vdsat saved, not kept.
      - The aim is dropped in favour of the row. The 8x side's cascode moves
        the nominal step to about 1.11 and 1.36 mV at slow and fast, about
        10% inside each limit.
-     - Row ``dac_step``, 20 samples at each corner; ``step`` at each corner.
+     - Row ``dac_step``, 20 samples at each corner: 1.162 to 1.251, 1.058
+       to 1.151 and 1.320 to 1.404 mV at tt, slow and fast; ``step`` at
+       each corner.
    * - D4
      - Only the loop current charges DB and its 71 unit gates (2556 um2), so
        even with the loop at full current DB reached 1% after 37.0, 44.2

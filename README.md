@@ -27,38 +27,39 @@ Rows with mismatch run 20 fixed-seed samples at each corner. The crossings that 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8370709 with an empty HOME: `signoff run signoff/lesam_core.toml` ended SIGNOFF PASS and `signoff run signoff/lesam.toml` ended SIGNOFF OPEN, with every failing item on `signoff/pending`. Whole-circuit benches simulate the drawn core as extracted by Magic (capacitance only) and every other block as its schematic, which signoff reports as "on the schematic". Where a row covers several corners or samples, the range and the worst value are given.
+The figures below come from one run of `.ci/run` on a clean clone of commit 66046d1 with an empty HOME: `signoff run signoff/lesam_core.toml` ended SIGNOFF PASS and `signoff run signoff/lesam.toml` ended SIGNOFF OPEN, with every failing item on `signoff/pending`. Whole-circuit benches simulate the drawn core as extracted by Magic (capacitance only) and every other block as its schematic, which signoff reports as "on the schematic". Where a row covers several corners or samples, the range and the worst value are given.
 
 | row | limit | result | corners | from |
 |---|---|---|---|---|
 | core_gain_30mv, core alone, OUT_S minus OUT_T for 30 mV | 27 to 33 mV | 30.10 to 30.12 mV | tt, slow, fast | extracted core |
 | gain_30mv, output change for a 30 mV shift | 27 to 33 mV | 30.06 to 30.12 mV | tt, slow, fast | extracted core in the schematic |
-| offset_trimmed, residual offset after trim | at most 6 mV | 1.37 mV worst | 20 samples at each corner | extracted core in the schematic |
-| offset_trimmed_stretch (stretch) | at most 3 mV | 1.37 mV worst | 20 samples at each corner | extracted core in the schematic |
-| offset_untrimmed (reported) | at most 39.375 mV | 8.37 mV worst | 20 samples at each corner | extracted core in the schematic |
-| ripple_pp, output ripple | at most 3 mV | 0.014 mV worst | tt, slow, fast | extracted core in the schematic |
+| offset_trimmed, residual offset after trim | at most 6 mV | 1.16 mV worst | 20 samples at each corner | extracted core in the schematic |
+| offset_trimmed_stretch (stretch) | at most 3 mV | 1.16 mV worst | 20 samples at each corner | extracted core in the schematic |
+| offset_untrimmed (reported) | at most 39.375 mV | 6.16 mV worst | 20 samples at each corner | extracted core in the schematic |
+| ripple_pp, output ripple | at most 3 mV | 0.018 mV worst | tt, slow, fast | extracted core in the schematic |
 | trim_time, search after its start | at most 120 us | 96.13 us worst | 20 samples at each corner | extracted core in the schematic |
 | valid_time, output valid after enable | at most 150 us | 48.2 to 48.9 us | tt, slow, fast | extracted core in the schematic |
-| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.58 to 1.60 mV | tt, slow, fast | extracted core in the schematic |
-| burst_current, mean from EN to the end of the reading | at most 20 uA | 4.86 uA (logic not included) | tt | extracted core in the schematic |
-| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.71 mV | tt | extracted core in the schematic |
-| function, the same at every corner | 25.75 to 34.25 mV | 29.37 to 30.71 mV | tt, slow, fast | extracted core in the schematic |
+| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.04 to 0.30 mV | tt, slow, fast | extracted core in the schematic |
+| burst_current, mean from EN to the end of the reading | at most 20 uA | 5.33 uA (logic not included) | tt | extracted core in the schematic |
+| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 29.48 mV | tt | extracted core in the schematic |
+| function, the same at every corner | 25.75 to 34.25 mV | 29.48 to 30.74 mV | tt, slow, fast | extracted core in the schematic |
 | fvf_phase_margin, worst of both loops, codes 0, 32, 63, two bias sets | at least 45 deg | 65.97 to 68.60 deg | tt, slow, fast | extracted core in the schematic |
-| bias_startup | at most 100 us | 16.3 to 19.4 us | tt, slow, fast | schematic |
+| bias_startup, NB and DAC unit currents settled | at most 100 us | 18.4 to 27.8 us | tt, slow, fast | schematic |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic | RTL in Icarus |
 | model_gain_error | at most 3 % | open: no model yet | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | open: no flow yet | | |
 | stress_current (own), supply current with EN low | at most 1000 nA | 23.4 to 502 nA | tt, slow, fast | extracted core in the schematic |
 | stress_drop (own), sense VSG below VDD, STRESS_EN high | at most 20 mV | 0.053 mV worst | tt, slow, fast | extracted core in the schematic |
 | relaxed_before_trim (own), sense VSG with STRESS_EN low | at most 20 mV | 0.0012 mV worst | tt, slow, fast | extracted core in the schematic |
-| startup_level_low, startup_level_high (own), NB unit at the end of every start-up case | 60 to 160 nA | 99.4 to 109.4 nA | tt, slow, fast | schematic |
-| enable_level_low, enable_level_high (own), final VOUT and VREP | 0.75 to 1.25 V | 0.819 to 1.017 V | tt, slow, fast | extracted core in the schematic |
-| strobe_lag (own), reading's change over the 5 us before a strobe | at most 0.3 mV | 0.042 mV worst | 20 samples at each corner | extracted core in the schematic |
+| startup_level_low, startup_level_high (own), NB unit at the end of every start-up case | 60 to 160 nA | 99.2 to 109.1 nA | tt, slow, fast | schematic |
+| startup_db_low, startup_db_high (own), DAC unit at the end of every start-up case | 12 to 30 nA | 15.5 to 22.9 nA | tt, slow, fast | schematic |
+| enable_level_low, enable_level_high (own), final VOUT and VREP | 0.75 to 1.25 V | 0.810 to 1.017 V | tt, slow, fast | extracted core in the schematic |
+| strobe_lag (own), reading's change over the 5 us before a strobe | at most 0.3 mV | 0.027 mV worst | 20 samples at each corner | extracted core in the schematic |
 | held_trim_start (own), strobes with TRIM_START held high at enable | 0 | 0 | logic | RTL in Icarus |
 | comparator_offset (own), sigma at 0.85 V common mode | at most 1 mV | 0.74 to 0.78 mV | 20 samples at each corner | schematic |
-| bias_settle (own), latest bias line within 1% from EN | at most 40 us | 36.6 us worst | 20 samples at each corner | schematic |
-| dac_step (own), trim step fitted from the search | 1.0 to 1.5 mV | open: 0.95 to 1.84 mV, 10 of 60 outside | 20 samples at each corner | extracted core in the schematic |
-| step_drift (own, stretch), step at 0 or 70 C against 27 C | at most 5 % | 20.1 to 20.8 % (unmet) | tt, slow, fast | schematic |
+| bias_settle (own), latest bias line within 1% from EN | at most 40 us | 37.0 us worst | 20 samples at each corner | schematic |
+| dac_step (own), trim step fitted from the search | 1.0 to 1.5 mV | 1.06 to 1.40 mV | 20 samples at each corner | extracted core in the schematic |
+| step_drift (own, stretch), step at 0 or 70 C against 27 C | at most 5 % | 12.3 to 13.0 % (unmet) | tt, slow, fast | schematic |
 
 The drawn core measures 56.3 by 57.5 um (3236 um2) with 345 fF of extracted wiring capacitance, and passes DRC in KLayout and Magic and LVS. Two planted faults were caught: a sense finger's well tie left out of the layout (LVS) and the bias's start-up kick device left unconnected (`startup_level_low`). The design review, the crossing runs and the held-code readings are in `doc/design_review.rst`, and the run time by bench is in `doc/design_notes.rst`.
 
