@@ -96,21 +96,22 @@ crossings: all
 heldcode: all
 	signoff sim benches/crossings.toml heldcode --corner tt -j $(JOBS) --samples 4
 
-# extractor core layout and its plot
+# drawn blocks, one Magic script a block, and their plot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
 .PHONY: layout plot
 
-layout: build/layout/lesam_core.gds
+layout: $(LAYOUTS)
 
 all: layout
 
-build/layout/lesam_core.gds: layout/lesam_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 plot: doc/lesam_core_layout.png
 
