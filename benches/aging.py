@@ -17,7 +17,8 @@ import sys
 from pathlib import Path
 
 SENSE_MODEL = "sky130_fd_pr__pfet_01v8"
-INNER_DEVICE = {SENSE_MODEL: "msky130_fd_pr__pfet_01v8"}
+SHUNT_MODEL = "sky130_fd_pr__nfet_01v8"
+INNER_DEVICE = {SENSE_MODEL: "msky130_fd_pr__pfet_01v8", SHUNT_MODEL: "msky130_fd_pr__nfet_01v8"}
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -105,24 +106,26 @@ def parse_netlist(text, source):
 
 
 def sense_fingers(subckt, net):
-    fingers = []
-    for name, nodes, cell in subckt["instances"]:
-        if cell == SENSE_MODEL and len(nodes) == 4 and nodes[3] == net:
-            fingers.append(name)
-    return fingers
+    return [name for name, nodes, cell in subckt["instances"]
+            if cell == SENSE_MODEL and len(nodes) == 4 and nodes[3] == net]
 
 
-def find_finger_devices(deck_text, netlist_text, cell, net):
-    """ngspice device paths of every sense finger reachable from the deck's top level."""
+def shunt_devices(subckt, drain, gate):
+    return [name for name, nodes, cell in subckt["instances"]
+            if cell == SHUNT_MODEL and len(nodes) == 4 and nodes[0] == drain and nodes[1] == gate]
+
+
+def device_paths(deck_text, netlist_text, cell, model, pick, what):
+    """ngspice device paths of the devices that pick() returns in every instance of cell reachable from the deck's top level."""
     subckts, _ = parse_netlist(netlist_text, "netlist")
     deck_subckts, top = parse_netlist(deck_text, "deck")
     subckts.update(deck_subckts)
-    cell, net = cell.lower(), net.lower()
+    cell = cell.lower()
     if cell not in subckts:
         raise AgingError(f"no subcircuit {cell} in the netlist")
-    fingers = sense_fingers(subckts[cell], net)
-    if not fingers:
-        raise AgingError(f"no sense finger ({SENSE_MODEL} with its bulk on {net}) in {cell}")
+    picked = pick(subckts[cell])
+    if not picked:
+        raise AgingError(f"no {what} in {cell}")
 
     devices = []
 
@@ -131,8 +134,8 @@ def find_finger_devices(deck_text, netlist_text, cell, net):
             raise AgingError("subcircuit nesting deeper than 20, a loop in the netlist?")
         for name, _, called in instances:
             if called == cell:
-                for finger in fingers:
-                    devices.append("m." + ".".join(path + [name, finger]) + "." + INNER_DEVICE[SENSE_MODEL])
+                for device in picked:
+                    devices.append("m." + ".".join(path + [name, device]) + "." + INNER_DEVICE[model])
             elif called in subckts:
                 walk(subckts[called]["instances"], path + [name], depth + 1)
 
@@ -140,6 +143,24 @@ def find_finger_devices(deck_text, netlist_text, cell, net):
     if not devices:
         raise AgingError(f"{cell} is not instantiated from the deck's top level")
     return devices
+
+
+def find_finger_devices(deck_text, netlist_text, cell, net):
+    """ngspice device paths of every sense finger reachable from the deck's top level."""
+    net = net.lower()
+    return device_paths(deck_text, netlist_text, cell, SENSE_MODEL, lambda subckt: sense_fingers(subckt, net),
+                        f"sense finger ({SENSE_MODEL} with its bulk on {net})")
+
+
+def find_shunt_device(deck_text, netlist_text, cell, drain, gate):
+    """ngspice path of the one shunt nfet with this drain and gate, found by its nets as extraction renumbers it."""
+    drain, gate = drain.lower(), gate.lower()
+    devices = device_paths(deck_text, netlist_text, cell, SHUNT_MODEL,
+                           lambda subckt: shunt_devices(subckt, drain, gate),
+                           f"shunt ({SHUNT_MODEL} from {drain} with its gate on {gate})")
+    if len(devices) != 1:
+        raise AgingError(f"{len(devices)} shunts from {drain} with the gate on {gate}, one expected")
+    return devices[0]
 
 
 def substitute(text, substitutions):
@@ -249,7 +270,7 @@ def environment():
     return substitutions, Path(os.environ.get("SIGNOFF_DIR") or "build/aging")
 
 
-def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None):
+def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None, shunts=None):
     netlist = substitutions.get("$SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise AgingError(f"no netlist at {netlist!r} (SIGNOFF_NETLIST)")
@@ -258,7 +279,12 @@ def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None)
     deck_text = inline_includes(deck_text, substitutions, keep={netlist, header})
     if params:
         deck_text = set_params(deck_text, params)
-    devices = find_finger_devices(deck_text, Path(netlist).read_text(), cell, net)
+    netlist_text = Path(netlist).read_text()
+    devices = find_finger_devices(deck_text, netlist_text, cell, net)
+    for token, (drain, gate) in (shunts or {}).items():
+        if token not in deck_text:
+            raise AgingError(f"no {token} in the deck")
+        deck_text = deck_text.replace(token, find_shunt_device(deck_text, netlist_text, cell, drain, gate))
     expanded = expand(deck_text, devices)
 
     workdir = Path(workdir)
@@ -278,10 +304,14 @@ def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None)
     return result.returncode, failures, figures, devices
 
 
-def simulate(deck, params=None, tag=None, cell="lesam_core", net="OUT_S", timeout=1800):
-    """One deck in one ngspice process; its figures by name, or AgingError on any failure."""
+def simulate(deck, params=None, tag=None, cell="lesam_core", net="OUT_S", timeout=1800, shunts=None):
+    """One deck in one ngspice process; its figures by name, or AgingError on any failure.
+
+    shunts maps a token of the deck to the (drain, gate) nets of a shunt nfet in cell; the token
+    becomes that device's path, so a probe such as @$TOKEN[id] survives extraction.
+    """
     substitutions, workdir = environment()
-    code, failures, lines, devices = run(deck, workdir, cell, net, substitutions, timeout, params, tag)
+    code, failures, lines, devices = run(deck, workdir, cell, net, substitutions, timeout, params, tag, shunts)
     if code != 0 or failures:
         detail = "; ".join(line.strip() for line in failures[:5])
         raise AgingError(f"{tag or deck}: simulation failed (exit {code}): {detail}")

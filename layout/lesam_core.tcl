@@ -114,16 +114,16 @@ set channel_base(pair) [expr {$sink_y + 6.4}]
 set pair_y [expr {$channel_base(pair) + 8 * $pitch + 0.6}]
 set channel_base(ip_bottom) [expr {$pair_y + 4.4}]
 set ip_bottom_y [expr {$channel_base(ip_bottom) + 3 * $pitch + 0.6}]
-set channel_base(ip_top) [expr {$ip_bottom_y + 6.4}]
+set channel_base(ip_top) [expr {$ip_bottom_y + [ring_height pfet_01v8_lvt 8] + 0.57}]
 set ip_top_y [expr {$channel_base(ip_top) + 3 * $pitch + 0.6}]
 
-# I_P units, 4/4 lvt, sense and twin in a checkerboard over two rows
+# I_P units, 8/4 lvt, sense and twin in a checkerboard over two rows
 set top_units {}
 set bottom_units {}
 for {set i 1} {$i <= 8} {incr i} {
     set gap [expr {$i == 1 ? 0 : "tie"}]
-    set sense [list xmps$i pfet_01v8_lvt 4 4 VDD PB OUT_S VDD]
-    set twin [list xmpt$i pfet_01v8_lvt 4 4 VDD PB OUT_T VDD]
+    set sense [list xmps$i pfet_01v8_lvt 8 4 VDD PB OUT_S VDD]
+    set twin [list xmpt$i pfet_01v8_lvt 8 4 VDD PB OUT_T VDD]
     if {$i % 2} {
         lappend top_units $gap [expr {$i <= 4 ? $sense : $twin}]
         lappend bottom_units $gap [expr {$i <= 4 ? $twin : $sense}]
@@ -135,7 +135,7 @@ for {set i 1} {$i <= 8} {incr i} {
 row ip_top 0 $ip_top_y $top_units
 row ip_bottom 0 $ip_bottom_y $bottom_units
 
-# follower pair in A-BB-A order with dummies, each sense and twin well on its own source
+# follower pair in A-BB-A order with dummies, every finger in its own well with 1.7 um to each neighbour
 row pair 2.0 $pair_y {
     0     {xmros pfet_01v8 1 0.5 VDD CORE_EN OUT_S VDD}
     tie   {xmrys pfet_01v8 1 0.5 VDD CORE_EN Y_S VDD}
@@ -143,7 +143,7 @@ row pair 2.0 $pair_y {
     tie   {xmd1 pfet_01v8 2 2 VDD VDD VDD VDD}
     1.7   {xms1 pfet_01v8 2 2 OUT_S GATE_S Y_S OUT_S}
     1.7   {xmt1 pfet_01v8 2 2 OUT_T GATE_T Y_T OUT_T}
-    tie   {xmt2 pfet_01v8 2 2 OUT_T GATE_T Y_T OUT_T}
+    1.7   {xmt2 pfet_01v8 2 2 OUT_T GATE_T Y_T OUT_T}
     1.7   {xms2 pfet_01v8 2 2 OUT_S GATE_S Y_S OUT_S}
     1.7   {xmd2 pfet_01v8 2 2 VDD VDD VDD VDD}
     tie   {xmgpt pfet_01v8 1 0.15 VDD CORE_EN GATE_T VDD}

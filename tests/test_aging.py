@@ -158,3 +158,49 @@ Cw0 CORE_EN NB 2.64675e-15
     deck = "core\nxcore vdd 0 nb pb en on out_s out_t lesam_core\n.control\nop\n.endc\n.end\n"
     devices = aging.find_finger_devices(deck, netlist, "lesam_core", "OUT_S")
     assert devices == ["m.xcore.x6.msky130_fd_pr__pfet_01v8", "m.xcore.x35.msky130_fd_pr__pfet_01v8"]
+
+
+SHUNT_NETLIST = """* lesam_core, extracted by Magic
+.subckt lesam_core VDD VSS NB PB CORE_EN SENSE_ON OUT_S OUT_T
+X3 OUT_T y_t foot_t VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=1
+X6 y_s gate_s OUT_S OUT_S sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2
+X11 OUT_S y_s foot_s VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=1
+X12 y_s NB VSS VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=8
+X26 foot_s CORE_EN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+.ends
+"""
+SHUNT_DECK = "bias\nxcore vdd 0 nb pb en on out_s out_t lesam_core\n.control\nop\n.endc\n.end\n"
+
+
+def test_shunts_found_by_drain_and_gate_after_renumbering():
+    sense = aging.find_shunt_device(SHUNT_DECK, SHUNT_NETLIST, "lesam_core", "OUT_S", "Y_S")
+    twin = aging.find_shunt_device(SHUNT_DECK, SHUNT_NETLIST, "lesam_core", "OUT_T", "Y_T")
+    assert sense == "m.xcore.x11.msky130_fd_pr__nfet_01v8"
+    assert twin == "m.xcore.x3.msky130_fd_pr__nfet_01v8"
+
+
+def test_missing_shunt_fails():
+    without = SHUNT_NETLIST.replace("X11 OUT_S y_s foot_s", "X11 OUT_S gate_s foot_s")
+    with pytest.raises(aging.AgingError, match="no shunt"):
+        aging.find_shunt_device(SHUNT_DECK, without, "lesam_core", "OUT_S", "Y_S")
+
+
+def test_two_shunts_on_one_side_fail():
+    doubled = SHUNT_NETLIST.replace(".ends", "X40 OUT_S y_s foot_s VSS sky130_fd_pr__nfet_01v8 w=4 l=1\n.ends")
+    with pytest.raises(aging.AgingError):
+        aging.find_shunt_device(SHUNT_DECK, doubled, "lesam_core", "OUT_S", "Y_S")
+
+
+def test_shunt_token_missing_from_deck_fails(tmp_path):
+    env = {"SIGNOFF_NETLIST": str(CASES / "follower.spice"), "SIGNOFF_HEADER": "", "SIGNOFF_DIR": str(tmp_path)}
+    old = {key: os.environ.get(key) for key in env}
+    os.environ.update(env)
+    try:
+        with pytest.raises(aging.AgingError, match="no \\$PROBE_M3_S in the deck"):
+            aging.simulate(str(CASES / "shift.sp"), shunts={"$PROBE_M3_S": ("OUT_S", "Y_S")})
+    finally:
+        for key, value in old.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value

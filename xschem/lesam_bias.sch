@@ -141,23 +141,23 @@ C {lab_pin.sym} 660 550 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 620 520 0 0 {name=l91 lab=NB}
 C {lab_pin.sym} 660 520 0 0 {name=l92 lab=VSS}
 T {NB diode, one core unit} 680 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 520 0 0 {name=MG0 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 520 0 0 {name=MG0 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l93 lab=SG}
 C {lab_pin.sym} 980 550 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 940 520 0 0 {name=l95 lab=NB}
 C {lab_pin.sym} 980 520 0 0 {name=l96 lab=VSS}
-T {four NB units, 400 nA} 1000 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=MG1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight NB units, 800 nA} 1000 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 520 0 0 {name=MG1 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l97 lab=SG}
 C {lab_pin.sym} 1300 550 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 1260 520 0 0 {name=l99 lab=NB}
 C {lab_pin.sym} 1300 520 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MG2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MG2 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l101 lab=SG}
 C {lab_pin.sym} 1620 550 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 1580 520 0 0 {name=l103 lab=NB}
 C {lab_pin.sym} 1620 520 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=MG3 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=MG3 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 490 0 0 {name=l105 lab=SG}
 C {lab_pin.sym} 1940 550 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1900 520 0 0 {name=l107 lab=NB}
@@ -168,13 +168,13 @@ C {lab_pin.sym} 2260 550 0 0 {name=l110 lab=SG}
 C {lab_pin.sym} 2220 520 0 0 {name=l111 lab=NC}
 C {lab_pin.sym} 2260 520 0 0 {name=l112 lab=VSS}
 T {cascode} 2280 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 520 0 0 {name=MPB0 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 520 0 0 {name=MPB0 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2580 550 0 0 {name=l113 lab=PB}
 C {lab_pin.sym} 2580 490 0 0 {name=l114 lab=VDD}
 C {lab_pin.sym} 2540 520 0 0 {name=l115 lab=PB}
 C {lab_pin.sym} 2580 520 0 0 {name=l116 lab=VDD}
-T {PB diode, two core units: 16 loads stay under 10x} 2600 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 520 0 0 {name=MPB1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PB diode, two core units 8/4: 16 loads stay under 10x} 2600 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 520 0 0 {name=MPB1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2900 550 0 0 {name=l117 lab=PB}
 C {lab_pin.sym} 2900 490 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 2860 520 0 0 {name=l119 lab=PB}

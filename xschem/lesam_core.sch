@@ -62,43 +62,43 @@ C {lab_pin.sym} 320 730 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 280 700 0 0 {name=l35 lab=CORE_EN}
 C {lab_pin.sym} 320 700 0 0 {name=l36 lab=VSS}
 T {footer, cuts M3 in stress} 340 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPS1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPS1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l37 lab=OUT_S}
 C {lab_pin.sym} 20 970 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} -20 1000 0 0 {name=l39 lab=PB}
 C {lab_pin.sym} 20 1000 0 0 {name=l40 lab=VDD}
-T {I_P = 1.6 uA, eight PB units 4/4 lvt} 40 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MPS2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {I_P = 3.2 uA, eight PB units 8/4 lvt, so M3 keeps 0.2 uA at the code ends with 32 more DAC units} 40 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MPS2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1030 0 0 {name=l41 lab=OUT_S}
 C {lab_pin.sym} 220 970 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 180 1000 0 0 {name=l43 lab=PB}
 C {lab_pin.sym} 220 1000 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MPS3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MPS3 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 0 {name=l45 lab=OUT_S}
 C {lab_pin.sym} 420 970 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 380 1000 0 0 {name=l47 lab=PB}
 C {lab_pin.sym} 420 1000 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MPS4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MPS4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 0 {name=l49 lab=OUT_S}
 C {lab_pin.sym} 620 970 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 580 1000 0 0 {name=l51 lab=PB}
 C {lab_pin.sym} 620 1000 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MPS5 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MPS5 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1030 0 0 {name=l53 lab=OUT_S}
 C {lab_pin.sym} 820 970 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 780 1000 0 0 {name=l55 lab=PB}
 C {lab_pin.sym} 820 1000 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=MPS6 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=MPS6 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1030 0 0 {name=l57 lab=OUT_S}
 C {lab_pin.sym} 1020 970 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 980 1000 0 0 {name=l59 lab=PB}
 C {lab_pin.sym} 1020 1000 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MPS7 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MPS7 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 0 {name=l61 lab=OUT_S}
 C {lab_pin.sym} 1220 970 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 1180 1000 0 0 {name=l63 lab=PB}
 C {lab_pin.sym} 1220 1000 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MPS8 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MPS8 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 1030 0 0 {name=l65 lab=OUT_S}
 C {lab_pin.sym} 1420 970 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1380 1000 0 0 {name=l67 lab=PB}
@@ -136,43 +136,43 @@ C {lab_pin.sym} 2320 730 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 2280 700 0 0 {name=l89 lab=CORE_EN}
 C {lab_pin.sym} 2320 700 0 0 {name=l90 lab=VSS}
 T {footer, cuts M3 in stress} 2340 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MPT1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MPT1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1030 0 0 {name=l91 lab=OUT_T}
 C {lab_pin.sym} 2020 970 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 1980 1000 0 0 {name=l93 lab=PB}
 C {lab_pin.sym} 2020 1000 0 0 {name=l94 lab=VDD}
-T {I_P = 1.6 uA, eight PB units 4/4 lvt} 2040 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=MPT2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {I_P = 3.2 uA, eight PB units 8/4 lvt, so M3 keeps 0.2 uA at the code ends with 32 more DAC units} 2040 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=MPT2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 1030 0 0 {name=l95 lab=OUT_T}
 C {lab_pin.sym} 2220 970 0 0 {name=l96 lab=VDD}
 C {lab_pin.sym} 2180 1000 0 0 {name=l97 lab=PB}
 C {lab_pin.sym} 2220 1000 0 0 {name=l98 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1000 0 0 {name=MPT3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1000 0 0 {name=MPT3 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 1030 0 0 {name=l99 lab=OUT_T}
 C {lab_pin.sym} 2420 970 0 0 {name=l100 lab=VDD}
 C {lab_pin.sym} 2380 1000 0 0 {name=l101 lab=PB}
 C {lab_pin.sym} 2420 1000 0 0 {name=l102 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1000 0 0 {name=MPT4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1000 0 0 {name=MPT4 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 1030 0 0 {name=l103 lab=OUT_T}
 C {lab_pin.sym} 2620 970 0 0 {name=l104 lab=VDD}
 C {lab_pin.sym} 2580 1000 0 0 {name=l105 lab=PB}
 C {lab_pin.sym} 2620 1000 0 0 {name=l106 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1000 0 0 {name=MPT5 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1000 0 0 {name=MPT5 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1030 0 0 {name=l107 lab=OUT_T}
 C {lab_pin.sym} 2820 970 0 0 {name=l108 lab=VDD}
 C {lab_pin.sym} 2780 1000 0 0 {name=l109 lab=PB}
 C {lab_pin.sym} 2820 1000 0 0 {name=l110 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1000 0 0 {name=MPT6 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1000 0 0 {name=MPT6 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 1030 0 0 {name=l111 lab=OUT_T}
 C {lab_pin.sym} 3020 970 0 0 {name=l112 lab=VDD}
 C {lab_pin.sym} 2980 1000 0 0 {name=l113 lab=PB}
 C {lab_pin.sym} 3020 1000 0 0 {name=l114 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1000 0 0 {name=MPT7 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 1000 0 0 {name=MPT7 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 1030 0 0 {name=l115 lab=OUT_T}
 C {lab_pin.sym} 3220 970 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} 3180 1000 0 0 {name=l117 lab=PB}
 C {lab_pin.sym} 3220 1000 0 0 {name=l118 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1000 0 0 {name=MPT8 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 1000 0 0 {name=MPT8 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3420 1030 0 0 {name=l119 lab=OUT_T}
 C {lab_pin.sym} 3420 970 0 0 {name=l120 lab=VDD}
 C {lab_pin.sym} 3380 1000 0 0 {name=l121 lab=PB}
