@@ -5,13 +5,14 @@ box 0 0 0 0
 
 source $root/layout/draw.tcl
 
-# res_high_po segment geometry from the kit generator
+# res_high_po segments, 0.83 um apart as the kit generator spaces them
 set segment_pitch 0.83
+# R_T stays one 32 um segment between 32 um dummies, since 32 um is no whole number of ladder segments
 set trim_length 32
-# 91.5 um ladder resistors as three straight 30.5 um segments
+# each 91.5 um ladder resistor as three straight 30.5 um segments
 set ladder_length 30.5
 
-# mos capacitor units, four 4/16 units in parallel for each 16/16 capacitor
+# each 16/16 mos capacitor as four 4/16 units, which merge back to the schematic's W and L
 set unit_w 4
 set unit_l 16
 set unit_width [expr {$unit_l + 1.6}]
@@ -102,8 +103,8 @@ set group_count(ladder) 11
 set group_length(trim) $trim_length
 set group_length(ladder) $ladder_length
 set group_x(trim) [expr {$unit_width + $channel_width}]
-set group_x(ladder) [expr {$group_x(trim) + [ring_width 3] + $tie_gap}]
-set ladder_right [expr {$group_x(ladder) + [ring_width 11]}]
+set group_x(ladder) [expr {$group_x(trim) + [ring_width $group_count(trim)] + $tie_gap}]
+set ladder_right [expr {$group_x(ladder) + [ring_width $group_count(ladder)]}]
 foreach net {OUT N1 N2} index {0 1 2} {
     dict set right_tracks $net [expr {$ladder_right + 0.6 + $index * $pitch}]
 }
