@@ -113,10 +113,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-plot: doc/lesam_core_layout.png
+# the drawn blocks side by side, in the order of the signal path
+PLOTTED := $(filter $(LAYOUTS),$(patsubst %,build/layout/%.gds,lesam_core lesam_trimdac lesam_lpf lesam_strongarm))
 
-doc/lesam_core_layout.png: build/layout/lesam_core.gds doc/plot_layout.py
-	$(PYTHON_EXE) doc/plot_layout.py $< $@
+plot: doc/lesam_layout.png
+
+doc/lesam_layout.png: $(PLOTTED) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $@ $(PLOTTED)
 
 # datasheet plots from the folder of a whole signoff run
 RUN ?= build/signoff/lesam

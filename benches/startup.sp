@@ -44,7 +44,7 @@ xnbl0 nbm nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps
 xnbl1 nbd nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PB: sixteen core sources, drains near OUT
-xpbl0 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16
+xpbl0 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=16 m=16
 
 * DB: 63 DAC units and the centring unit, drains near FIN
 xdbl0 dbd db 0 0 sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=63 m=63

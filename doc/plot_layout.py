@@ -17,17 +17,41 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1000):
+GAP_UM = 10.0
+
+
+def side_by_side(paths):
+    """One layout holding each GDS's top cell in a row, bottoms aligned, with its name below it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lesam_blocks")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(path)
+        cell = source.top_cell()
+        target = layout.create_cell(cell.name)
+        target.copy_tree(cell)
+        box = target.dbbox()
+        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        label = layout.layer(68, 5)
+        top.shapes(label).insert(db.DText(cell.name, x, -6.0))
+        x += box.width() + GAP_UM
+    return layout
+
+
+def main(png, paths, width=1400):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    index = view.load_layout(gds, True)
-    layout = view.cellview(index).layout()
-    top = layout.top_cell()
+    view.set_config("default-text-size", "2.0")
+    layout = side_by_side(paths)
+    index = view.show_layout(layout, True)
+    top = view.cellview(index).layout().top_cell()
     view.clear_layers()
-    for name, layer, datatype, color, alpha in LAYERS:
+    for name, layer, datatype, color, alpha in LAYERS + [("text", 68, 5, "#000000", 0.0)]:
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@1"
         node.name = name
@@ -37,13 +61,13 @@ def main(gds, png, width=1000):
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     box = top.dbbox()
-    view.zoom_box(box.enlarged(1.0, 1.0))
-    height = int(width * (box.height() + 2) / (box.width() + 2))
+    view.zoom_box(box.enlarged(2.0, 2.0))
+    height = int(width * (box.height() + 4) / (box.width() + 4))
     view.save_image(png, width, height)
     print(f"{png}: {box.width():.2f} x {box.height():.2f} um")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_layout.py LAYOUT.gds IMAGE.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot_layout.py IMAGE.png LAYOUT.gds [LAYOUT.gds ...]")
+    main(sys.argv[1], sys.argv[2:])

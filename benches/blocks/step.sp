@@ -17,7 +17,7 @@ xbias vdd 0 en a b nb pb db lesam_bias
 vnbd nbd 0 0.6
 vpbd pbd 0 1.0
 xnbl0 nbd nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-xpbl0 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=16 m=16
+xpbl0 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=16 m=16
 
 * extractor outputs stand in as stiff sources
 vouts srcs 0 dc 1.0
