@@ -46,7 +46,8 @@ proc stub {channel net x y {via via1}} {
 set unit_w 3
 set unit_l 12
 set unit_width [expr {$unit_l + 1.6}]
-set unit_height [ring_height nfet_01v8 $unit_w]
+# with no top gate contact the ring is 0.31 um lower than ring_height gives
+set unit_height [expr {[ring_height nfet_01v8 $unit_w] - 0.31}]
 set column_pitch [expr {$unit_width + 0.27}]
 
 proc tie {tap x y height} {
