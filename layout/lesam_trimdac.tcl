@@ -139,8 +139,8 @@ proc row {low high x y devices} {
     return $x
 }
 
-# the array, 8 by 8 units in a ring of dummies; every group is symmetric about both axes of
-# the array but the lone unit of group 0 and the centring unit, which sit at its centre
+# the array, 8 by 8 units in a ring of dummies; groups 2 to 5 are symmetric about both axes,
+# group 1 about the centre, and the lone unit of group 0 and the centring unit sit beside it
 set groups {
     G4 G5 G4 G5 G5 G4 G5 G4
     G5 G2 G5 G3 G3 G5 G2 G5
