@@ -13,7 +13,7 @@ CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_str
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists ctrl logic main test clean crossings heldcode
+.PHONY: all setup netlists ctrl logic main test clean crossings heldcode gain-sweep
 
 all: netlists ctrl
 
@@ -92,6 +92,11 @@ crossings: all
 	    signoff sim benches/crossings.toml blk_lpf --corner $$corner -j 1 --out build/signoff/crossings.lpf.$$corner || exit 1; \
 	done
 
+# reading change over the shift range at the three corners, recorded for the datasheet's gain plot
+gain-sweep: all
+	signoff sim benches/crossings.toml gain_sweep --corner tt,slow,fast -j 3 --out build/gain_sweep
+	$(PYTHON) benches/gain_sweep.py --record build/gain_sweep doc/lesam_gain_sweep.csv
+
 # zero reading with a code trimmed at 27 C and held at 0 and 70 C
 heldcode: all
 	signoff sim benches/crossings.toml heldcode --corner tt -j $(JOBS) --samples 4
@@ -115,6 +120,20 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the drawn blocks side by side, in the order of the signal path
 PLOTTED := $(filter $(LAYOUTS),$(patsubst %,build/layout/%.gds,lesam_core lesam_trimdac lesam_lpf lesam_strongarm))
+
+# the drawn trim DAC and low-pass as the whole circuit simulates them: Magic's extraction through
+# signoff, with each array's parallel units merged into one device and the dummies dropped
+MERGED := build/extracted/lesam_trimdac.merged.spice build/extracted/lesam_lpf.merged.spice
+
+.PHONY: merged
+
+merged: $(MERGED)
+
+all: merged
+
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml benches/merge_units.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) benches/merge_units.py build/extracted/$*.spice $@
 
 plot: doc/lesam_layout.png
 

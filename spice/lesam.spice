@@ -29,7 +29,7 @@ cw_a A VSS 5f
 cw_b B VSS 5f
 cw_nb NB VSS 30f
 cw_pb PB VSS 30f
-cw_db DB VSS 60f
+cw_db DB VSS 20f
 cw_outs OUT_S VSS 20f
 cw_outt OUT_T VSS 20f
 cw_fins FIN_S VSS 30f
