@@ -57,162 +57,144 @@ xdbl63 dbm db 0 0 sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 
 * from its final value
 define unsettled(nbl, nbf, dbl, dbf, mask) (((abs(nbl / nbf - 1) gt 0.05) + (nbl lt unit_lo) + (nbl gt unit_hi) gt 0) * mask + ((abs(dbl / dbf - 1) gt 0.05) + (dbl lt db_lo) + (dbl gt db_hi) gt 0) * mask) gt 0
 
-* a: EN rises at 5 us with VDD settled, timed from EN
-tran 20n 65u
-linearize i(vmnb) i(vmdb)
-let n = 25
-let len = length(time)
-let tm = time[n,len-1]
-let cs = avg(-i(vmnb)) * (vector(len) + 1)
-let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
-let csd = avg(-i(vmdb)) * (vector(len) + 1)
-let md = (csd[n,len-1] - csd[0,len-1-n]) / n
-let fin = mean(mm[len-n-400,len-n-1])
-let find = mean(md[len-n-400,len-n-1])
-let out = unsettled(mm, fin, md, find, 1)
-let ta = (vecmax(tm * out) - 5e-6 + abs(vecmax(tm * out) - 5e-6)) / 2 * 1e6
-let ia = fin * 1e9
-echo "case a timed from enable"
-echo "unit_a_na = $&ia"
-echo "start_a_us = $&ta"
-set ta_s = "$&ta"
-set ia_s = "$&ia"
-let dau = find * 1e9
-echo "db_a_na = $&dau"
-set da_s = "$&dau"
+* each case runs in a plot of its own, so the worst figures are carried as strings
+set worst_s = 0
+set unit_min_s = 1e12
+set unit_max_s = 0
+set db_min_s = 1e12
+set db_max_s = 0
 
-* b: 1 us VDD ramp with EN high, timed from VDD within 1% of final
-alterparam tr=1u
-alterparam ten=0.5u
-alterparam tenr=1u
-reset
-tran 20n 60u
-linearize i(vmnb) i(vmdb)
-let n = 25
-let len = length(time)
-let tm = time[n,len-1]
-let cs = avg(-i(vmnb)) * (vector(len) + 1)
-let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
-let csd = avg(-i(vmdb)) * (vector(len) + 1)
-let md = (csd[n,len-1] - csd[0,len-1-n]) / n
-let fin = mean(mm[len-n-400,len-n-1])
-let find = mean(md[len-n-400,len-n-1])
-let out = unsettled(mm, fin, md, find, 1)
-let tb = (vecmax(tm * out) - 1.49e-6 + abs(vecmax(tm * out) - 1.49e-6)) / 2 * 1e6
-let ib = fin * 1e9
-echo "case b timed from vdd within 1% of final"
-echo "unit_b_na = $&ib"
-echo "start_b_us = $&tb"
-set tb_s = "$&tb"
-set ib_s = "$&ib"
-let dbu = find * 1e9
-echo "db_b_na = $&dbu"
-set db_s = "$&dbu"
+foreach case 0 1 2 3
+  * a: EN rises at 5 us with VDD settled
+  if $case = 0
+    tran 20n 65u
+  end
 
-* c: 100 us VDD ramp with EN high, then EN low at 160 us and high again at 170 us
-alterparam tr=100u
-alterparam tenr=100u
-alterparam tlow=160u
-alterparam thigh=170u
-reset
-tran 20n 240u
-linearize i(vmnb) i(vmdb)
-let n = 25
-let len = length(time)
-let tm = time[n,len-1]
-let cs = avg(-i(vmnb)) * (vector(len) + 1)
-let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
-let csd = avg(-i(vmdb)) * (vector(len) + 1)
-let md = (csd[n,len-1] - csd[0,len-1-n]) / n
-let first = (tm gt 99.5e-6) * (tm lt 160e-6)
-let fin = mean(mm * (tm gt 150e-6) * (tm lt 160e-6)) / mean((tm gt 150e-6) * (tm lt 160e-6))
-let find = mean(md * (tm gt 150e-6) * (tm lt 160e-6)) / mean((tm gt 150e-6) * (tm lt 160e-6))
-let out = unsettled(mm, fin, md, find, first)
-let tc = (vecmax(tm * out) - 99.5e-6 + abs(vecmax(tm * out) - 99.5e-6)) / 2 * 1e6
-let ic = fin * 1e9
-echo "case c timed from vdd within 1% of final"
-echo "unit_c_na = $&ic"
-echo "start_c_us = $&tc"
-set tc_s = "$&tc"
-set ic_s = "$&ic"
-let dcu = find * 1e9
-echo "db_c_na = $&dcu"
-set dc_s = "$&dcu"
-let second = tm gt 170e-6
-let fin2 = mean(mm * (tm gt 230e-6)) / mean(tm gt 230e-6)
-let fin2d = mean(md * (tm gt 230e-6)) / mean(tm gt 230e-6)
-let out2 = unsettled(mm, fin2, md, fin2d, second)
-let td = (vecmax(tm * out2) - 170e-6 + abs(vecmax(tm * out2) - 170e-6)) / 2 * 1e6
-echo "case c toggle timed from enable"
-let itoggle = fin2 * 1e9
-echo "unit_toggle_na = $&itoggle"
-echo "start_toggle_us = $&td"
-set td_s = "$&td"
-set id_s = "$&itoggle"
-let ddu = fin2d * 1e9
-echo "db_toggle_na = $&ddu"
-set dd_s = "$&ddu"
+  * b: 1 us VDD ramp with EN high
+  if $case = 1
+    alterparam tr=1u
+    alterparam ten=0.5u
+    alterparam tenr=1u
+    reset
+    tran 20n 60u
+  end
 
-* d: the loop held at zero current with VDD and EN up, released at 5 us and timed from there
-alterparam tv=0.1u
-alterparam tr=1n
-alterparam ten=0.1u
-alterparam tenr=1n
-alterparam tlow=1
-alterparam thigh=1.1
-alterparam hold=1
-reset
-tran 20n 65u
-linearize i(vmnb) i(vmdb)
-let n = 25
-let len = length(time)
-let tm = time[n,len-1]
-let cs = avg(-i(vmnb)) * (vector(len) + 1)
-let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
-let csd = avg(-i(vmdb)) * (vector(len) + 1)
-let md = (csd[n,len-1] - csd[0,len-1-n]) / n
-let fin = mean(mm[len-n-400,len-n-1])
-let find = mean(md[len-n-400,len-n-1])
-let out = unsettled(mm, fin, md, find, 1)
-let te = (vecmax(tm * out) - 5e-6 + abs(vecmax(tm * out) - 5e-6)) / 2 * 1e6
-let ie = fin * 1e9
-echo "case d timed from the release of the zero-current state"
-echo "unit_zero_na = $&ie"
-echo "start_zero_us = $&te"
-set te_s = "$&te"
-set ie_s = "$&ie"
-let deu = find * 1e9
-echo "db_zero_na = $&deu"
-set de_s = "$&deu"
+  * c: 100 us VDD ramp with EN high, then EN low at 160 us and high again at 170 us
+  if $case = 2
+    alterparam tr=100u
+    alterparam tenr=100u
+    alterparam tlow=160u
+    alterparam thigh=170u
+    reset
+    tran 20n 240u
+  end
 
-* each case ran in its own plot, so carry the figures as strings
-let times = vector(5)
-let times[0] = $ta_s
-let times[1] = $tb_s
-let times[2] = $tc_s
-let times[3] = $td_s
-let times[4] = $te_s
-let units = vector(5)
-let units[0] = $ia_s
-let units[1] = $ib_s
-let units[2] = $ic_s
-let units[3] = $id_s
-let units[4] = $ie_s
-let dbs = vector(5)
-let dbs[0] = $da_s
-let dbs[1] = $db_s
-let dbs[2] = $dc_s
-let dbs[3] = $dd_s
-let dbs[4] = $de_s
-let worst = vecmax(times)
-let unit_min = vecmin(units)
-let unit_max = vecmax(units)
-echo "bias_us = $&worst"
-echo "unit_min_na = $&unit_min"
-echo "unit_max_na = $&unit_max"
-let db_min = vecmin(dbs)
-let db_max = vecmax(dbs)
-echo "db_min_na = $&db_min"
-echo "db_max_na = $&db_max"
+  * d: the loop held at zero current with VDD and EN up, released at 5 us
+  if $case = 3
+    alterparam tv=0.1u
+    alterparam tr=1n
+    alterparam ten=0.1u
+    alterparam tenr=1n
+    alterparam tlow=1
+    alterparam thigh=1.1
+    alterparam hold=1
+    reset
+    tran 20n 65u
+  end
+
+  * one-period moving mean of each unit current
+  linearize i(vmnb) i(vmdb)
+  let n = 25
+  let len = length(time)
+  let tm = time[n,len-1]
+  let cs = avg(-i(vmnb)) * (vector(len) + 1)
+  let mm = (cs[n,len-1] - cs[0,len-1-n]) / n
+  let csd = avg(-i(vmdb)) * (vector(len) + 1)
+  let md = (csd[n,len-1] - csd[0,len-1-n]) / n
+
+  * windows: the settling mask, the final value's span (the last 400 points unless given) and
+  * the time origin; c holds the ramp and the toggle
+  let windows = 1 + ($case eq 2)
+  let window = 0
+  while window < windows
+    let mask_from = 0
+    let mask_to = 1
+    let final_from = tm[len-n-401]
+    let final_to = 1
+    if $case = 0
+      set name = a
+      set what = "timed from enable"
+      let origin = 5e-6
+    end
+    if $case = 1
+      set name = b
+      set what = "timed from vdd within 1% of final"
+      let origin = 1.49e-6
+    end
+    if $case = 2
+      if window = 0
+        set name = c
+        set what = "timed from vdd within 1% of final"
+        let mask_from = 99.5e-6
+        let mask_to = 160e-6
+        let final_from = 150e-6
+        let final_to = 160e-6
+        let origin = 99.5e-6
+      else
+        set name = toggle
+        set what = "toggle timed from enable"
+        let mask_from = 170e-6
+        let final_from = 230e-6
+        let origin = 170e-6
+      end
+    end
+    if $case = 3
+      set name = zero
+      set what = "timed from the release of the zero-current state"
+      let origin = 5e-6
+    end
+
+    let mask = (tm gt mask_from) * (tm lt mask_to)
+    let final = (tm gt final_from) * (tm lt final_to)
+    let fin = mean(mm * final) / mean(final)
+    let find = mean(md * final) / mean(final)
+    let out = unsettled(mm, fin, md, find, mask)
+    let settle = (vecmax(tm * out) - origin + abs(vecmax(tm * out) - origin)) / 2 * 1e6
+    let unit = fin * 1e9
+    let db = find * 1e9
+    echo "case $name $what"
+    echo "unit_{$name}_na = $&unit"
+    echo "start_{$name}_us = $&settle"
+    echo "db_{$name}_na = $&db"
+
+    let worst = $worst_s
+    let unit_min = $unit_min_s
+    let unit_max = $unit_max_s
+    let db_min = $db_min_s
+    let db_max = $db_max_s
+    if settle > worst
+      set worst_s = "$&settle"
+    end
+    if unit < unit_min
+      set unit_min_s = "$&unit"
+    end
+    if unit > unit_max
+      set unit_max_s = "$&unit"
+    end
+    if db < db_min
+      set db_min_s = "$&db"
+    end
+    if db > db_max
+      set db_max_s = "$&db"
+    end
+    let window = window + 1
+  end
+end
+
+echo "bias_us = $worst_s"
+echo "unit_min_na = $unit_min_s"
+echo "unit_max_na = $unit_max_s"
+echo "db_min_na = $db_min_s"
+echo "db_max_na = $db_max_s"
 .endc
 .end
