@@ -53,8 +53,19 @@ proc stub {channel net x y kind flip} {
         via1_tall $x $y
     }
     rect metal2 [expr {$x - 0.1}] [expr {min($y, $track)}] [expr {$x + 0.1}] [expr {max($y, $track)}]
+
+    # a landing next to one of the same net shares its via
+    set key "$channel $net"
+    if {[dict exists $landings $key]} {
+        foreach other [dict get $landings $key] {
+            if {abs($other - $x) < 0.5} {
+                rect metal2 [expr {min($x, $other) - 0.1}] [expr {$track - 0.19}] [expr {max($x, $other) + 0.1}] [expr {$track + 0.19}]
+                return
+            }
+        }
+    }
     via2 $x $track
-    dict lappend landings "$channel $net" $x
+    dict lappend landings $key $x
 }
 
 # one device by the outer lower-left corner of its ring; a flipped row takes its gates and
@@ -364,18 +375,6 @@ set row_y(p) [expr {[channel_top p] + 0.6}]
 set drawing 1
 set landings [dict create]
 floorplan
-
-# landings of one net closer than the metal2 spacing are joined
-dict for {key columns} $landings {
-    lassign $key channel net
-    set y [track_y $channel $net]
-    set columns [lsort -real -unique $columns]
-    foreach first [lrange $columns 0 end-1] second [lrange $columns 1 end] {
-        if {$second - $first < 0.5} {
-            rect metal2 $first [expr {$y - 0.19}] $second [expr {$y + 0.19}]
-        }
-    }
-}
 
 # shields beside each input track
 set shield_low [dict get $trunk_x INP]
