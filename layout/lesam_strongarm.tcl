@@ -10,12 +10,15 @@ set drawing 0
 set pitch 0.8
 set extent [dict create]
 set stubs {}
+
+# each pair of tracks sits between VSS shields, clear of the clocks; the logic's nets fill channel p
+# above and around the fixed tracks
 set fixed_tracks {
-    q1 {VSS TAIL XA XB shield INP shield INN shield}
-    q2 {VSS TAIL XA XB shield INP shield INN shield}
-    n {VSS TAIL CKT XA XB OUTA OUTB}
+    q1 {VSS TAIL shield XA XB shield INP shield INN shield}
+    q2 {VSS TAIL shield XA XB shield INP shield INN shield}
+    n {VSS TAIL CKT shield OUTA OUTB shield XA|XB shield}
+    p {VSS CKT CKE CKR VDD shield OUTA OUTB shield XA XB shield}
 }
-set preferred_p {VDD VSS CKR CKE OUTA OUTB XA XB CKT}
 
 proc via1_tall {x y} {
     pad metal1 $x $y 0.13 0.16
@@ -180,13 +183,16 @@ set latch_n {
     tie   {xm4 nfet_01v8 4 2 OUTB OUTA XB VSS}
 }
 
-# latch pfets and resets about the equalizers, the right half mirrored
+# latch pfets and resets about the equalizers, the right half mirrored with A and B swapped
+# each equalizer is split in two halves of 0.5 um, so that the row mirrors exactly
 set latch_p {
     0     {xm5 pfet_01v8_lvt 6 2 VDD OUTB OUTA VDD}
     tie   {xm8 pfet_01v8_lvt 1 0.5 VDD CKR OUTA VDD}
     tie   {xm10 pfet_01v8_lvt 1 0.5 VDD CKR XA VDD}
-    tie   {xm38 pfet_01v8_lvt 1 0.35 XA CKE XB VDD}
-    tie   {xm39 pfet_01v8_lvt 1 0.35 OUTB CKE OUTA VDD right}
+    tie   {xm39a pfet_01v8_lvt 0.5 0.35 OUTB CKE OUTA VDD}
+    tie   {xm38a pfet_01v8_lvt 0.5 0.35 XA CKE XB VDD}
+    tie   {xm38b pfet_01v8_lvt 0.5 0.35 XA CKE XB VDD right}
+    tie   {xm39b pfet_01v8_lvt 0.5 0.35 OUTB CKE OUTA VDD right}
     tie   {xm11 pfet_01v8_lvt 1 0.5 XB CKR VDD VDD right}
     tie   {xm9 pfet_01v8_lvt 1 0.5 OUTB CKR VDD VDD right}
     tie   {xm6 pfet_01v8_lvt 6 2 OUTB OUTA VDD VDD right}
@@ -232,7 +238,8 @@ set trunk_x [dict create]
 foreach {net offset} {INP 1.0 XA 1.8 OUTA 2.6} {
     dict set trunk_x $net [expr {-$offset}]
 }
-foreach {net offset} {INN 1.0 XB 1.8 OUTB 2.6 TAIL 3.4 VSS 4.2 CKT 5.0} {
+set shield_trunk -3.4
+foreach {net offset} {INN 1.0 XB 1.8 OUTB 2.6 VSS 3.4 TAIL 4.2 CKT 5.0} {
     dict set trunk_x $net [expr {$core_width + $offset}]
 }
 set logic_x [expr {$core_width + 6.6}]
@@ -283,31 +290,32 @@ foreach net {VDD VSS CLK Q} {
 }
 
 # tracks, fixed where the order matters and packed elsewhere
+set shield_high [dict get $trunk_x VSS]
+set shield_span(q1) [list $shield_trunk $shield_high]
+set shield_span(q2) [list $shield_trunk $shield_high]
+set shield_span(n) [list $shield_trunk $shield_high]
+set shield_span(p) [list $shield_trunk [expr {max($shield_high, [lindex [dict get $extent "p OUTA"] 1] + 1.0)}]]
 set track_index [dict create]
 set track_count [dict create]
+set occupied [dict create]
 dict for {channel nets} $fixed_tracks {
     set index 0
-    foreach net $nets {
-        if {$net ne "shield"} {
-            dict set track_index "$channel $net" $index
+    foreach entry $nets {
+        set spans {}
+        if {$entry eq "shield"} {
+            lappend spans $shield_span($channel)
+        } else {
+            foreach net [split $entry |] {
+                dict set track_index "$channel $net" $index
+                lappend spans [dict get $extent "$channel $net"]
+            }
         }
+        dict set occupied "$channel $index" $spans
         incr index
     }
     dict set track_count $channel $index
 }
-dict for {key span} $extent {
-    lassign $key channel net
-    if {[dict exists $fixed_tracks $channel] && ![dict exists $track_index $key]} {
-        error "no track for $net in channel $channel"
-    }
-}
-set p_nets $preferred_p
-foreach key [lsort [dict keys $extent "p *"]] {
-    set net [lindex $key 1]
-    if {[lsearch -exact $p_nets $net] < 0} {
-        lappend p_nets $net
-    }
-}
+
 # a pfet stub from above and an nfet stub from below in one column need the nfet's track lower
 set below [dict create]
 foreach upper $stubs {
@@ -315,27 +323,39 @@ foreach upper $stubs {
     if {$channel ne "p" || $upper_flip} continue
     foreach lower $stubs {
         lassign $lower channel lower_net lower_x lower_flip
-        if {$channel eq "p" && $lower_flip && $lower_net ne $upper_net && abs($lower_x - $upper_x) < 0.45} {
+        if {$channel eq "p" && $lower_flip && $lower_net ne $upper_net && abs($lower_x - $upper_x) < 0.39} {
             dict lappend below $upper_net $lower_net
         }
     }
 }
-set occupied {}
-set placed {}
-set pending $p_nets
-while {[llength $pending]} {
-    set spans {}
-    set track_nets {}
-    foreach net $pending {
-        set ready 1
-        if {[dict exists $below $net]} {
-            foreach lower [dict get $below $net] {
-                if {[lsearch -exact $placed $lower] < 0} {
-                    set ready 0
-                }
-            }
+proc lower_tracks_ready {net index} {
+    global below track_index
+    if {![dict exists $below $net]} {
+        return 1
+    }
+    foreach lower [dict get $below $net] {
+        if {![dict exists $track_index "p $lower"] || [dict get $track_index "p $lower"] >= $index} {
+            return 0
         }
+    }
+    return 1
+}
+set pending {}
+foreach key [lsort [dict keys $extent "p *"]] {
+    if {![dict exists $track_index $key]} {
+        lappend pending [lindex $key 1]
+    }
+}
+set index 0
+while {[llength $pending]} {
+    if {$index > 40} {
+        error "stub columns in channel p form a cycle: $pending"
+    }
+    set spans [expr {[dict exists $occupied "p $index"] ? [dict get $occupied "p $index"] : {}}]
+    set left {}
+    foreach net $pending {
         lassign [dict get $extent "p $net"] low high
+        set ready [lower_tracks_ready $net $index]
         foreach span $spans {
             lassign $span other_low other_high
             if {$low < $other_high + 1.0 && $high > $other_low - 1.0} {
@@ -344,18 +364,25 @@ while {[llength $pending]} {
         }
         if {$ready} {
             lappend spans [list $low $high]
-            lappend track_nets $net
-            dict set track_index "p $net" [llength $occupied]
+            dict set track_index "p $net" $index
+        } else {
+            lappend left $net
         }
     }
-    if {![llength $track_nets]} {
-        error "stub columns in channel p form a cycle: $pending"
-    }
-    lappend occupied $spans
-    set placed [concat $placed $track_nets]
-    set pending [lmap net $pending {expr {[lsearch -exact $track_nets $net] < 0 ? $net : [continue]}}]
+    dict set occupied "p $index" $spans
+    set pending $left
+    incr index
 }
-dict set track_count p [llength $occupied]
+dict set track_count p [expr {max($index, [dict get $track_count p])}]
+dict for {key span} $extent {
+    lassign $key channel net
+    if {![dict exists $track_index $key]} {
+        error "no track for $net in channel $channel"
+    }
+    if {$channel eq "p" && ![lower_tracks_ready $net [dict get $track_index $key]]} {
+        error "track of $net in channel p is below a stub it must clear: [dict get $below $net]"
+    }
+}
 
 # vertical placement, bottom up
 proc channel_top {channel} {
@@ -376,21 +403,24 @@ set drawing 1
 set landings [dict create]
 floorplan
 
-# shields beside each input track
-set shield_low [dict get $trunk_x INP]
-set shield_high [dict get $trunk_x VSS]
-foreach channel {q1 q2} {
+# shields, tied to VSS at both ends
+dict for {channel nets} $fixed_tracks {
     set index 0
-    foreach net [dict get $fixed_tracks $channel] {
-        if {$net eq "shield"} {
+    foreach entry $nets {
+        if {$entry eq "shield"} {
             set y [expr {$channel_base($channel) + $index * $pitch}]
-            rect metal3 [expr {$shield_low - 0.2}] [expr {$y - 0.2}] [expr {$shield_high + 0.2}] [expr {$y + 0.2}]
+            lassign $shield_span($channel) low high
+            rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+            via2 $low $y
             via2 $shield_high $y
             lappend trunk_rows(VSS) $y
+            lappend shield_rows $y
         }
         incr index
     }
 }
+set rows [lsort -real $shield_rows]
+rect metal2 [expr {$shield_trunk - 0.15}] [lindex $rows 0] [expr {$shield_trunk + 0.15}] [lindex $rows end]
 
 dict for {key span} $extent {
     lassign $key channel net
