@@ -121,9 +121,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # the drawn blocks side by side, in the order of the signal path
 PLOTTED := $(filter $(LAYOUTS),$(patsubst %,build/layout/%.gds,lesam_core lesam_trimdac lesam_lpf lesam_strongarm))
 
-# the drawn trim DAC and low-pass as the whole circuit simulates them: Magic's extraction through
+# the drawn trim DAC, low-pass and comparator as the whole circuit simulates them: Magic's extraction through
 # signoff, with each array's parallel units merged into one device and the dummies dropped
-MERGED := build/extracted/lesam_trimdac.merged.spice build/extracted/lesam_lpf.merged.spice
+MERGED := $(patsubst %,build/extracted/%.merged.spice,lesam_trimdac lesam_lpf lesam_strongarm)
 
 .PHONY: merged
 
