@@ -23,11 +23,12 @@ alogic [d_clk d_en d_rst_n d_trim_start d_stress_en d_cmp
 .model lesam_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/lesam_ctrl.vvp"]
 
 * output bridges
-* 2 ns ramps keep the time step up; the buffers behind them set the real edges
+* 2 ns ramps keep the time step up; the buffers behind them set the real edges of every line
+* into an analog block, and the host pins, which no block reads, take the ramps themselves
 aoutput [d_core_en d_sense_on d_xu d_cmp_clk d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_code_out5 d_code_out4 d_code_out3 d_code_out2 d_code_out1 d_code_out0]
-+ [core_en_l sense_on_l xu_l cmp_clk_l done_l c5_l c4_l c3_l c2_l c1_l c0_l
-+ code_out5_l code_out4_l code_out3_l code_out2_l code_out1_l code_out0_l] lesam_ctrl_output
++ [core_en_l sense_on_l xu_l cmp_clk_l DONE c5_l c4_l c3_l c2_l c1_l c0_l
++ CODE_OUT5 CODE_OUT4 CODE_OUT3 CODE_OUT2 CODE_OUT1 CODE_OUT0] lesam_ctrl_output
 .model lesam_ctrl_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 
 * output buffers
@@ -35,18 +36,11 @@ xcore_en core_en_l VSS VSS VDD VDD CORE_EN sky130_fd_sc_hd__buf_2
 xsense_on sense_on_l VSS VSS VDD VDD SENSE_ON sky130_fd_sc_hd__buf_2
 xxu xu_l VSS VSS VDD VDD XU sky130_fd_sc_hd__buf_2
 xcmp_clk cmp_clk_l VSS VSS VDD VDD CMP_CLK sky130_fd_sc_hd__buf_2
-xdone done_l VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 xc0 c0_l VSS VSS VDD VDD C0 sky130_fd_sc_hd__buf_2
 xc1 c1_l VSS VSS VDD VDD C1 sky130_fd_sc_hd__buf_2
 xc2 c2_l VSS VSS VDD VDD C2 sky130_fd_sc_hd__buf_2
 xc3 c3_l VSS VSS VDD VDD C3 sky130_fd_sc_hd__buf_2
 xc4 c4_l VSS VSS VDD VDD C4 sky130_fd_sc_hd__buf_2
 xc5 c5_l VSS VSS VDD VDD C5 sky130_fd_sc_hd__buf_2
-xcode_out0 code_out0_l VSS VSS VDD VDD CODE_OUT0 sky130_fd_sc_hd__buf_2
-xcode_out1 code_out1_l VSS VSS VDD VDD CODE_OUT1 sky130_fd_sc_hd__buf_2
-xcode_out2 code_out2_l VSS VSS VDD VDD CODE_OUT2 sky130_fd_sc_hd__buf_2
-xcode_out3 code_out3_l VSS VSS VDD VDD CODE_OUT3 sky130_fd_sc_hd__buf_2
-xcode_out4 code_out4_l VSS VSS VDD VDD CODE_OUT4 sky130_fd_sc_hd__buf_2
-xcode_out5 code_out5_l VSS VSS VDD VDD CODE_OUT5 sky130_fd_sc_hd__buf_2
 
 .ends lesam_ctrl
