@@ -34,14 +34,18 @@ def figure(figures, name, tag):
     return value
 
 
+def bias_step(bias):
+    """Readings at codes 0 and 63 with the real bias, and the trim step: the corrections there are +-31.5 steps."""
+    read_0 = figure(bias, "bias_read_0_mv", "bias")
+    read_63 = figure(bias, "bias_read_63_mv", "bias")
+    return read_0, read_63, (read_63 - read_0) / (CODES - 1)
+
+
 def block_parameters(blocks, bias, noise, temp_c):
     core_slope = (figure(blocks, "out_diff_30_mv", "blocks") - figure(blocks, "out_diff_0_mv", "blocks")) / SHIFT_MV
     lpf_dc_gain = 10 ** (figure(blocks, "lpf_dc_db", "blocks") / 20)
 
-    # reading at codes 0 and 63 with the real bias: the corrections there are +-31.5 steps
-    read_0 = figure(bias, "bias_read_0_mv", "bias")
-    read_63 = figure(bias, "bias_read_63_mv", "bias")
-    step_mv = (read_63 - read_0) / (CODES - 1)
+    read_0, read_63, step_mv = bias_step(bias)
     r_t_ohm = figure(blocks, "r_t_ohm", "blocks")
     db_noise, i0_noise = reference_noise_densities(step_mv, r_t_ohm, temp_c)
 
@@ -121,7 +125,23 @@ def report(model, gain_transistor, checks):
         print(f"{name} = {value:.6g}")
 
 
+def step_only():
+    """The model's trim step alone, from the one block simulation it comes from."""
+    try:
+        step_mv = bias_step(simulate("benches/model_bias.sp", tag="model_bias"))[2]
+    except (AgingError, BenchError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"step_mv = {step_mv:.6g}")
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["--step"]:
+        return step_only()
+    if sys.argv[1:]:
+        print("usage: model.py [--step]", file=sys.stderr)
+        return 2
     workdir = environment()[1]
     try:
         temp_c = float(os.environ["SIGNOFF_TEMP"])

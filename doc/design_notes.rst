@@ -619,3 +619,249 @@ unmeasured, because 0.042 mV against a 2 mV limit looked to signoff like a
 figure printed in volts. The whole run passed only because the slow corner's
 0.303 mV was judged in the same row. The bench now lists
 ``reading_change_mv`` as printed in mV.
+
+Shunt starved at the DAC ends
+-----------------------------
+
+M3 carries I_P less I_B less the DAC current of its side, and with I_P at
+1.6 uA the side that held all 63 units had almost nothing left at ss,
+1.62 V, 0 C with low resistors and capacitors: the NB unit there is 85 nA
+and the DAC unit 20.9 nA, while I_P, set by the 50 fF capacitor, runs low.
+On the whole circuit with the extracted core the ``enable`` bench at that
+crossing read -59.5 mV at code 0 and +59.5 mV at code 63 in place of about
+35 mV, and the loaded side took 61 us to settle. The block fixtures of the
+crossing runs had not shown it. Each I_P unit is now 8/4 in place of 4/4,
+so I_P is 3.2 uA, with the PB diode units widened to 8/4 and fed by eight
+NB units in place of four, which keeps the PB line's loads under ten times
+its diode and its time constant as it was. The ``blk_bias`` bench now loads
+the bias with the real core and DAC and reads each shunt's current at its
+loaded code end, 1265 nA at code 0 and 1277 nA at code 63 at that crossing
+on the schematic (``signoff sim benches/crossings.toml blk_bias --corner
+slow_rc_low --samples 0 --schematic``), against the 200 nA of the own row
+``shunt_current``. That leaves room for about 40 more DAC units with 8% more
+current in every unit. The burst current rises by about 3.6 uA, and the
+worst phase margin of the extractor loops at fast is 61.8 degrees, where it
+had been at least 65.97 at every corner (``stability`` at fast).
+
+Bias lines kicked when the core is released
+-------------------------------------------
+
+The first ``blk_bias`` with real loads released the core at 42 us, 40 us
+after EN as the logic does, and read the latest line settled at 41.2 us at
+ss, 1.62 V, 0 C with low passives. The lines had settled by 25 us. When
+CORE_EN releases the core, Y, OUT and FIN fall from VDD, and the gate-drain
+capacitance of the sinks, sources and DAC units kicks NB, PB and DB by more
+than 1% for about a microsecond. The settling row is about the bias before
+the release, so the bench now releases the core at 60 us, after its
+settling window, switches from code 0 to code 63 at 64 us, and reads the
+shunts over the last microsecond at each code. The trim resistors are kit
+res_high_po devices as the low-pass draws them, without the ladder, so the
+shunts settle within 3 us of each change. The kick itself is part of every
+whole-circuit bench, where ``valid_time`` covers it.
+
+Drawn arrays slowed the whole circuit
+-------------------------------------
+
+Magic extracts every unit of the DAC's array and every dummy as a device of
+its own: 128 devices in place of the schematic's 35, and 26 in place of 7
+in the low-pass. Over the first 62 us of the trim deck at tt the whole
+circuit took 128.9 s with both blocks extracted against 87.3 s with them
+as schematics, at the same 24354 time points. The whole circuit now
+simulates these blocks and the comparator from their extraction with each
+group of parallel units of one size merged into one kit device with m and
+mult and the dummies dropped (``benches/merge_units.py``, ``make merged``).
+The wiring capacitance is kept whole. The same deck then took 98.4 s, and
+VOUT moved by 10 uV against the unmerged extraction, with the reading
+unchanged.
+
+Low-pass capacitor rings joined to VSS only through the substrate
+-----------------------------------------------------------------
+
+The first layout of the low-pass failed LVS, because the capacitor units
+at the two outer columns reached the rest of VSS only through the
+substrate. Each column's rings were joined to one another by tap, but
+nothing wired the columns to the resistor rings that carry the VSS label.
+A short in local interconnect from every unit's ring across the channel to
+the resistor ring fixed it (``signoff run signoff/lesam_lpf.toml``).
+
+Low-pass row whose bench has no supply
+--------------------------------------
+
+The first run of ``signoff/lesam_lpf.toml`` stopped the row
+``lpf_corner_khz`` with an error, because its deck never uses the corner's
+supply. The low-pass is passive and has no supply pin, so the row gives
+that as its reason. The corner's process, temperature and passives still
+apply.
+
+Ladder resistance after segmenting
+----------------------------------
+
+Each 91.5 um ladder resistor is drawn as three straight 30.5 um segments,
+and each segment adds its own contact head. Extracted, the three ladder
+resistors measure 281.8 kOhm in series at tt against 276.0 kOhm on the
+schematic (2.1% more). With about 30 fF of wiring on each filter node this
+lowers the corner from 107.7 to 104.4 kHz at tt. R_T stays one 32 um
+segment between two dummies and measures 32.80 kOhm in both, so the trim
+step does not move.
+
+Trim DAC fault caught for the wrong reason
+------------------------------------------
+
+The first form of the planted fault ``unit_gate_open`` placed one unit
+without its bottom gate contact. LVS caught it only because VSS and DB were
+shorted: without that contact the kit's generator moves the diffusion and
+the source metal down by 0.31 um, under the row's DB line. The fault now
+keeps the contact and leaves out its vias, which keeps the device's
+geometry, and LVS reports the unit's gate as a floating net
+(``signoff run signoff/lesam_trimdac.toml``).
+
+Trim DAC unit ring lower than its tie
+-------------------------------------
+
+The units are placed without their top gate contact, but the tap ties
+between rings were sized for a ring with both contacts, which is 0.31 um
+taller, so each tie drew 0.31 um of p-tap above the rings. DRC passed, and
+the extra tap was found in a dump of the generator's geometry. The unit's
+ring height in ``layout/lesam_trimdac.tcl`` is now the generator's less
+0.31 um.
+
+Comparator supplies shorted in the shared logic channel
+-------------------------------------------------------
+
+The first drawn comparator matched nothing, since VDD and VSS were one net
+(``signoff extract signoff/lesam_strongarm.toml``). The logic's pfets take
+their stubs down and the flipped nfets under them take theirs up into one
+channel, and every device's left terminal sits 0.655 um from its ring, so
+a pfet's VDD stub and the nfet's VSS stub below it shared a column and
+overlapped between their tracks. Where a pfet stub and an nfet stub of
+different nets come within 0.39 um, the nfet's track must now lie below the
+pfet's. The script stops on a cycle and checks every track against it.
+
+Comparator landings closer than the via spacing
+-----------------------------------------------
+
+With the logic's nfets lined up under their pfets, two stubs of one net
+(SA from M12 and M13, for example) landed 0.35 um apart on their track, and
+both KLayout and Magic flagged the via2 spacing. A stub that lands within
+0.5 um of another of its net now joins that stub's via in metal2.
+
+Offset of the drawn comparator
+------------------------------
+
+The first extraction of the comparator gave 2.59 mV of offset at 0.85 V
+common mode and 3.21 mV at 1.1 V at tt, against 0.0001 mV on the schematic
+(offset search on the extracted netlist, no mismatch), and the decision row
+at plus and minus 1 mV failed at every corner. The packed channel had put
+CKE beside OUTA (2.97 fF against 0.22 fF to OUTB), and the clocks coupled
+to XA about three times as much as to XB. The two halves of the latch row
+were not mirror images either, because the single X equalizer sat left of
+centre and the single output equalizer right of it. Each pair's two tracks
+now sit side by side between VSS shields, with the clocks on tracks of
+their own, and each equalizer is drawn as two 0.5 um halves, so the pfet
+row mirrors exactly. The offset fell to 0.54, 0.51 and 0.37 mV at tt, slow
+and fast, and the decision row is met at every corner with a worst delay
+of 74.1 ns at slow. The rest comes from couplings that are still unequal
+(OUTA has 0.67 fF more to VSS than OUTB).
+
+Faults that no longer reached the simulated circuit
+---------------------------------------------------
+
+Two planted faults stopped working when their blocks changed. The patch of
+``floating_sense_well`` no longer applied once the follower fingers were
+given equal gaps, and ``signoff run signoff/lesam_core.toml`` failed it as
+an error. It was written again against the new row. ``trim_resistor_long``
+lengthened R_T in the low-pass schematic only, and once the whole circuit
+simulates the drawn low-pass that schematic is no longer what runs. Drawing
+R_T long in the layout alone is caught by the extraction's match, since
+signoff compares resistor lengths. The fault now sizes R_T 64 um long in
+both the schematic and the layout, a sizing slip carried through, and the
+model's ``model_step`` must catch it.
+
+Sign-off time with four blocks drawn
+------------------------------------
+
+Where the time points come from was measured over the first 62 us of the
+trim deck at tt (bias start, settle count and the first search step), with
+``rusage all`` after the transient and one lever changed at a time. The
+figures are ngspice's counts and its analysis time, which varied by up to
+15% with the load of the machine, so the counts decide. With the core
+extracted and every other block as its schematic the deck took 24346
+accepted and 7546 rejected points (24%) and 130034 Newton iterations. The
+bridges cause none of the rejected points: 10 ns ramps in place of 2 ns on
+the output bridges and 1 ns in place of 100 ps on the input bridges left
+the counts within 0.05%. The pin edges cause about 8% of them (6918 with
+5 ns edges). Most come from the truncation-error control on the charges at
+the clock phases' edges, where the 50 fF of the switched-capacitor resistor
+and the switches' own charges sit near ngspice's charge tolerance: with
+``chgtol`` ten times larger the rejected points fell by 55%.
+
+Every lever below was tried on that deck, and a lever that was kept was
+then checked on ``gain``, ``trim`` and ``supply`` at tt against an unchanged
+copy run at the same time, readings held to 10 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Cost ratio
+     - Change of the readings
+     - Kept
+   * - Parallel units of the drawn DAC, low-pass and comparator merged into
+       one device with m and mult, dummies dropped
+     - 0.76 of the unmerged extraction (98.4 against 128.9 s, same points)
+     - VOUT 10 uV, reading 0
+     - yes
+   * - Host pins (CODE_OUT, DONE) straight from the logic's bridges, without
+       the seven kit buffers that no analog block reads; pin edges of 5 ns;
+       ``vntol`` 10 uV
+     - 0.86 on ``gain`` (341 to 292 s), 0.90 on ``trim`` (258 to 232 s),
+       0.82 on ``supply`` (702 to 578 s)
+     - ``gain`` fresh 0.6015 to 0.6016 mV, change 30.069 mV both;
+       ``supply`` within 0.3 uV; ``trim`` 0.60210 to 0.60217 mV (the
+       nominal sample has no offset, so codes 31 and 32 tie, and the search
+       took 31 in place of 32)
+     - yes
+   * - Pin edges of 5 ns alone
+     - 0.96 of the iterations
+     - VOUT 74 uV, reading 0.1 uV
+     - in the above
+   * - ``vntol`` 10 uV alone
+     - 0.98 of the iterations
+     - VOUT below 10 uV, reading 0
+     - in the above
+   * - Output bridge ramps 10 ns
+     - 1.00
+     - VOUT below 10 uV, reading 0.1 uV
+     - no
+   * - Input bridge delays 1 ns
+     - 1.00
+     - VOUT 10 uV, reading 0.1 uV
+     - no
+   * - 20 ns print step (and so the largest time step)
+     - 0.97 of the iterations, no change in time
+     - VOUT 80 uV
+     - no
+   * - ``chgtol`` 1e-13
+     - 0.59 of the iterations
+     - VOUT 1.34 mV: the reference current about 3% off
+     - no
+   * - ``chgtol`` 2e-14
+     - 0.91 of the iterations
+     - VOUT 170 uV
+     - no
+   * - ``chgtol`` 1e-15 (tighter)
+     - 1.46 of the iterations
+     - VOUT 80 uV, which bounds the default's own error
+     - no
+   * - ``xtrtol`` 14 in place of 7
+     - 0.88 of the iterations
+     - VOUT 250 uV
+     - no
+
+The trim deck's 14 us after DONE were not cut. The last decision moves the
+code by up to one and a half steps (1.8 mV), and the strobe lags of the tt
+run (0.021 mV over the 5 us before the second strobe, after a 16-unit step)
+put the ladder's slowest time constant near 1.5 us, so that step needs
+about 8 us to come within 10 uV. The reading window starts 9 us after DONE,
+so at most 1 us, under 1% of the deck, could go without moving the offset
+reading.

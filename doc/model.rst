@@ -82,8 +82,10 @@ The bench then runs the gain bench's two analyses (``benches/gain.sp``, whole
 circuit with the logic in d_cosim, unshifted and with a 30 mV shift) and prints
 ``gain_error_pct`` = abs(model gain / transistor gain - 1) x 100 for the row
 ``model_gain_error``. Any failed simulation or missing figure makes it exit
-non-zero. The own row ``model_step`` holds ``model.step_mv`` to the specification's
-1.0 to 1.5 mV.
+non-zero. The own row ``model_step`` holds the model's step to the specification's
+1.0 to 1.5 mV. It reads the bench ``model_step`` (``benches/model.py --step``), which
+runs only ``benches/model_bias.sp`` and takes the step from it by the same function,
+so that the planted fault on the step reruns one block simulation a corner.
 
 Figures at tt from ``signoff sim signoff/lesam.toml model --corner tt -j 1``
 (model, and block simulations with the extracted core):

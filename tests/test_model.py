@@ -168,3 +168,15 @@ def test_held_code_needs_every_step():
         heldcode_drift.step_law((CASES / "step_bench_no_hot.log").read_text())
     with pytest.raises(ModelError):
         heldcode_drift.step_ratio({0: 1.1, 27: 1.2, 70: 1.35}, 85)
+
+
+def test_bias_step_spans_63_steps_in_either_direction():
+    assert bench.bias_step({"bias_read_0_mv": -38.0, "bias_read_63_mv": 37.6})[2] == pytest.approx(75.6 / 63)
+    assert bench.bias_step({"bias_read_0_mv": 37.6, "bias_read_63_mv": -38.0})[2] == pytest.approx(-75.6 / 63)
+
+
+def test_bias_step_without_a_reading_fails():
+    with pytest.raises(bench.BenchError):
+        bench.bias_step({"bias_read_0_mv": -38.0})
+    with pytest.raises(bench.BenchError):
+        bench.bias_step({"bias_read_0_mv": -38.0, "bias_read_63_mv": float("nan")})
