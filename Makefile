@@ -13,7 +13,7 @@ CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_str
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists ctrl logic main test clean crossings heldcode gain-sweep
+.PHONY: all setup netlists ctrl logic main test clean crossings heldcode gain-sweep core-only
 
 all: netlists ctrl
 
@@ -96,6 +96,15 @@ crossings: all
 gain-sweep: all
 	signoff sim benches/crossings.toml gain_sweep --corner tt,slow,fast -j 3 --out build/gain_sweep
 	$(PYTHON) benches/gain_sweep.py --record build/gain_sweep doc/lesam_gain_sweep.csv
+
+# the whole-circuit rows at tt with the core alone drawn, for the comparison with all four drawn
+# blocks in doc/design_review.rst; the configuration is signoff/lesam.toml less the other three
+# blocks' layouts
+CORE_ONLY_BENCHES := function gain supply trim ripple enable current stress model
+
+core-only: all
+	awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]\nname = "lesam_(trimdac|lpf|strongarm)"/' signoff/lesam.toml > build/core_only.toml
+	signoff sim build/core_only.toml $(CORE_ONLY_BENCHES) --corner tt --samples 5 -j $(JOBS) --out build/core_only
 
 # zero reading with a code trimmed at 27 C and held at 0 and 70 C
 heldcode: all

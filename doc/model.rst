@@ -253,12 +253,15 @@ Both figures are about 200 times below the 3 mV limit.
 Planted fault
 -------------
 
-``trim_resistor_long`` (``tests/faults/trim_resistor_long.patch``) draws R_T 64 um
-long in ``xschem/lesam_lpf.sch`` instead of the 32 um of the bias's reference
-segments. The DAC current stays put, so the step doubles. The model bench on a
-patched copy at tt (``git apply``, ``make all``, then ``signoff sim
-signoff/lesam.toml model --corner tt -j 1``) printed a step of 2.367 mV and
-missed ``model_step``, while ``model_gain_error`` stayed met at 0.27%.
+``trim_resistor_long`` (``tests/faults/trim_resistor_long.patch``) sizes R_T 64 um
+long in ``xschem/lesam_lpf.sch`` and draws it so in ``layout/lesam_lpf.tcl``, instead
+of the 32 um of the bias's reference segments. The whole circuit simulates the drawn
+low-pass, so a change of the schematic alone would not reach it, and one of the
+layout alone fails the extraction's match. The DAC current stays put, so the step
+doubles. The model bench on a patched copy at tt (``git apply``, ``make all``, then
+``signoff sim signoff/lesam.toml model --corner tt -j 1``, with the four blocks drawn)
+printed a step of 2.359 mV and missed ``model_step``, while ``model_gain_error``
+stayed met at 0.28%.
 
 Records
 -------

@@ -72,9 +72,11 @@ foreach run 0 1
   meas tran i_m3_t avg @m.xcore.xm3t.msky130_fd_pr__nfet_01v8[id] from=95u to=100u
   let diff = v(vout) - v(vrep)
   let diff_end = 1
-  let t_last = 1
   meas tran diff_end avg diff from=95u to=100u
   let err = abs(diff - diff_end)
+  * where the difference never leaves the 1.25 mV band the measure finds no crossing and the
+  * time stays at the release
+  let t_last = 10u
   meas tran t_last when err=1.25m fall=last
   let {$store}.reading[$run] = diff_end
   let {$store}.tsettle[$run] = t_last - 10u
