@@ -108,9 +108,27 @@ def plot_enable(run, path, case="code32"):
 
 # reading against sense shift
 
-def plot_gain(run, path):
+def read_sweep(path):
+    """Reading change by corner at the shifts of `make gain-sweep`, from its CSV record."""
+    if not path.is_file():
+        raise PlotError(f"no {path} (make gain-sweep)")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    sweep = {}
+    for entry in csv.DictReader(lines):
+        try:
+            sweep.setdefault(entry["corner"], []).append((float(entry["shift_mv"]), float(entry["change_mv"])))
+        except (KeyError, TypeError, ValueError):
+            raise PlotError(f"{path}: unreadable line {entry}")
+    missing = [corner for corner in CORNERS if corner not in sweep]
+    if missing:
+        raise PlotError(f"{path}: no {', '.join(missing)}")
+    return sweep
+
+
+def plot_gain(run, path, sweep_path=Path("doc/lesam_gain_sweep.csv")):
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
     shift = np.linspace(0, 60, 61)
+    sweep = read_sweep(sweep_path)
     for corner in CORNERS:
         model = log_figures(run / "spec" / "model" / corner / "command.log")
         gain = log_figures(run / "spec" / "gain" / corner / "command.log")
@@ -122,6 +140,9 @@ def plot_gain(run, path):
                   label=f"{corner}, model gain {slope:.4f}")
         axes.plot(30, aged - fresh - 30, "o", color=COLORS[corner], markersize=5,
                   label=f"{corner}, transistors {(aged - fresh) / 30:.4f}")
+        points = np.array(sweep[corner])
+        axes.plot(points[:, 0], points[:, 1] - points[:, 0], "x", color=COLORS[corner], markersize=5,
+                  label=f"{corner}, transistors, make gain-sweep")
     axes.set_xlabel("threshold shift of the sense device (mV)")
     axes.set_ylabel("reading change minus shift (mV)")
     axes.legend(fontsize=7)
