@@ -404,9 +404,11 @@ Curves
    Reading against stress time from the model's NBTI law (see
    ``doc/model.rst``).
 
-.. figure:: lesam_core_layout.png
+.. figure:: lesam_layout.png
 
-   The extractor core as drawn by ``layout/lesam_core.tcl``, 56.3 by 57.5 um.
+   The four drawn blocks at one scale, from their GDS: the extractor core
+   (56.3 by 65.5 um), the trim DAC (152.8 by 127.8 um), the low-pass (55.0
+   by 41.8 um, placed twice) and the comparator (60.6 by 72.3 um).
 
 The plots are made by ``make plots RUN=build/signoff/lesam`` from the
 folder of a whole sign-off run (``doc/plot_datasheet.py``), the NBTI plot by

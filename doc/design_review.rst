@@ -371,6 +371,72 @@ case d run on the built bias then found the loop held off by its own
 cascodes (design notes), which the first three of these fixes did not
 cover.
 
+Review of the current budget and the layouts
+--------------------------------------------
+
+A review of the circuit with the core drawn, before the other blocks were
+drawn, gave the five findings below (G). The covering runs name their
+commands; ``signoff run signoff/lesam.toml`` is the clean-clone run named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G5
+     - M3 carries I_P less I_B less the DAC current on its side. At ss,
+       1.62 V, 0 C with low resistors and capacitors the NB unit is 85.2 nA
+       and the DAC unit 20.9 nA, so with I_P at 1.36 uA M3 had almost
+       nothing left at code 0 or 63 and the follower loop opened: the
+       ``enable`` bench on the whole circuit (extracted core) read -59.5 and
+       +59.5 mV at codes 0 and 63 against about 35 mV, and the loaded side
+       took 61 us to settle. The crossing runs had used block fixtures.
+     - serious
+     - I_P doubled to eight 8/4 lvt units a side (3.2 uA), with the PB
+       diode units widened to 8/4 and their feed to eight NB units, so the
+       PB line keeps its ratio of load to diode.
+     - Own row ``shunt_current`` (M3 at least 200 nA at its loaded code
+       end, real bias, 20 samples at each corner) from ``blk_bias``, which
+       loads the bias with the core and the DAC; the same bench in ``make
+       crossings`` (table below); ``enable`` at the crossing ss, 1.62 V,
+       0 C, low passives on the whole circuit (below).
+   * - G1
+     - The gain plot had transistor points at 30 mV alone, so it did not
+       show the reading's linearity over the range.
+     - minor
+     - ``make gain-sweep`` runs the gain deck at 10, 20, 45 and 60 mV at
+       the three corners and records the changes in
+       ``doc/lesam_gain_sweep.csv`` beside the model's lines.
+     - ``make gain-sweep``; the datasheet's gain plot.
+   * - G2
+     - In the follower row the two twin fingers shared one ring tie while
+       each sense finger stood alone between 1.7 um gaps, so sense and twin
+       saw different neighbourhoods (well proximity, diffusion length).
+     - minor
+     - Every follower finger now stands in its own ring with 1.7 um to each
+       neighbour.
+     - ``signoff run signoff/lesam_core.toml`` (DRC, LVS, ``core_gain_30mv``
+       30.08 to 30.12 mV), the layout plot.
+   * - G3
+     - ``benches/startup.sp`` repeated its moving mean and settling window
+       in each case.
+     - minor
+     - One loop over the four cases with one moving mean and one window
+       definition.
+     - ``signoff sim signoff/lesam.toml startup --corner tt`` before and
+       after: every printed figure identical.
+   * - G4
+     - The README's and datasheet's figures came from the run at d1c7eb0.
+     - minor
+     - Both now take their figures from this design's clean-clone run and
+       name it.
+     - The README's results.
+
 Crossings
 ---------
 

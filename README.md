@@ -66,9 +66,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit d1c7
 
 The drawn core measures 56.3 by 57.5 um (3236 um2) with 345 fF of extracted wiring capacitance, and passes DRC in KLayout and Magic and LVS. Four planted faults were caught in that run: a sense finger's well tie left out of the layout (`floating_sense_well`, LVS of `signoff/lesam_core.toml`), the bias's start-up kick device left unconnected (`startup_kick_open`, caught by `startup_level_low`), the trim resistor drawn 64 um long in the low-pass (`trim_resistor_long`, caught by the model's `model_step` at 2.17 to 2.67 mV), and the comparator strobe one clock late in the logic (`strobe_late`, caught by `logic_failures` with 2562 failures). The design review, the crossing runs and the held-code readings are in `doc/design_review.rst`, and the run time by bench is in `doc/design_notes.rst`.
 
-![Core layout](doc/lesam_core_layout.png)
+![Layouts](doc/lesam_layout.png)
 
-*The extractor core as drawn by `layout/lesam_core.tcl`: I_P units in two rows at the top, the A-BB-A follower row with its dummies, the nfet row, and the two MIM caps (`make plot`).*
+*The four drawn blocks at one scale, from their GDS (`make plot`): the extractor core (I_P units in two rows at the top, the A-BB-A follower row with its dummies, the nfet row and the two MIM caps), the trim DAC (the 8 by 8 unit array in its ring of dummies, with the steering switches mirrored below it), the low-pass (capacitor units in two mirrored columns about the resistor array) and the comparator (the input quad in two rows, the latch rows about the clock devices, and the logic at the top right).*
 
 ![Offset before and after trim](doc/lesam_offset.png)
 
@@ -84,16 +84,19 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 
 | command | what it does |
 |---|---|
-| `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim and the core's layout, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
+| `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, the four drawn blocks' layouts and their extraction, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
 | `make test` | the same set-up, then the project's own tests (`pytest`), as `.ci/run` calls it |
 
-`.ci/run` installs what it uses, builds everything from source (netlists, logic and the core's layout), runs `signoff run` whole on `signoff/lesam_core.toml` and then on `signoff/lesam.toml`, prints `signoff/pending`, and runs `make test`.
+`.ci/run` installs what it uses, builds everything from source (netlists, logic, layouts and their extraction), runs `signoff run` whole on the four drawn blocks' configurations (`signoff/lesam_core.toml`, `lesam_trimdac.toml`, `lesam_lpf.toml`, `lesam_strongarm.toml`) and then on `signoff/lesam.toml`, prints `signoff/pending`, and runs `make test`.
 
 | target | what it does |
 |---|---|
 | `make bench-NAME CORNER=slow` | one bench of `signoff/lesam.toml` at one corner (`SIM_FLAGS=--schematic` for the block benches that probe the core's devices by name) |
-| `make layout`, `make plot` | the core's GDS under `build/layout/`, and `doc/lesam_core_layout.png` from it |
+| `make layout`, `make plot` | the four blocks' GDS under `build/layout/`, and `doc/lesam_layout.png` from them |
+| `make merged` | the drawn DAC, low-pass and comparator as the whole circuit simulates them: signoff's extraction with each group of parallel units merged into one device and the dummies dropped (part of `make all`) |
 | `make crossings` | each block's shortest bench at the corner crossings |
+| `make gain-sweep` | the reading change at 10, 20, 45 and 60 mV of shift at the three corners, written into `doc/lesam_gain_sweep.csv` |
+| `make core-only` | the whole-circuit benches at tt with the core alone drawn, for the comparison in `doc/design_review.rst` |
 | `make heldcode` | trim at 27 C, then the zero reading with that code held at 0, 27 and 70 C |
 | `make gates` | the logic synthesised by Yosys on sky130_fd_sc_hd, as a SPICE netlist of kit cells for the `current` and `stress` benches (part of `make all`) |
 | `make flow` | the logic through the stock OpenROAD flow at the slow and fast corners, as the `flow` bench runs it |
@@ -107,8 +110,8 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench; the logic runs in it through Icarus |
 | xschem | leaf-cell schematics and symbols, netlisted by `make` |
-| Magic 8.3 | the extractor core's layout, drawn by `layout/lesam_core.tcl` with the kit's device generators |
-| KLayout, Netgen | the core's DRC and LVS inside `signoff`; the layout plot (`make plot`, klayout module of `$PYTHON_EXE`) |
+| Magic 8.3 | the four drawn blocks, one script each under `layout/`, with the kit's device generators |
+| KLayout, Netgen | the blocks' DRC and LVS inside `signoff`; the layout plot (`make plot`, klayout module of `$PYTHON_EXE`) |
 | Icarus Verilog | the logic in d_cosim and its testbench |
 | Yosys 0.69 (read_slang built in) | the logic's gate netlist for the `current` and `stress` benches |
 | OpenROAD and its flow scripts (ORFS under `$FLOW_HOME`, platform sky130hd) | the logic's place and route, slack and routing checks (`flow` bench) |
@@ -136,13 +139,13 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells, one block a file, each with its symbol |
-| `layout/` | the extractor core in Magic Tcl |
+| `layout/` | the extractor core, trim DAC, low-pass and comparator in Magic Tcl, one script a block, and their shared drawing primitives (`draw.tcl`) |
 | `spice/` | the top level (`lesam.spice`) and the logic's d_cosim wrapper |
 | `rtl/`, `tb/` | the logic (`lesam_ctrl.sv`, and `lesam_ctrl_cosim.sv`, which packs its ports for d_cosim) and its self-checking testbench |
 | `flow/` | the logic's stock OpenROAD flow (configuration, constraints, script) and the gate netlist writer |
 | `model/` | the Python model of the reading, its NBTI law and its records |
-| `benches/` | ngspice decks, the aging-shift helper, the trim waveform reader and the model bench |
-| `signoff/` | the sign-off configurations (`lesam.toml` for the whole circuit, `lesam_core.toml` for the drawn core), the locked limits and the pending list |
+| `benches/` | ngspice decks, the aging-shift helper, the trim waveform reader, the model bench, the gain sweep and the unit merger for extracted arrays |
+| `signoff/` | the sign-off configurations (`lesam.toml` for the whole circuit, one of kind analog for each drawn block), the locked limits and the pending list |
 | `doc/` | the datasheet (`datasheet.rst`), the model's reference page (`model.rst`), design review, design notes, plots and their scripts |
 | `tests/` | own tests, their cases and the planted faults |
 
