@@ -23,17 +23,6 @@ proc track_y {channel net} {
     return [expr {$channel_base($channel) + $index * $pitch}]
 }
 
-proc reach {channel net x} {
-    global extent
-    set key "$channel $net"
-    if {[dict exists $extent $key]} {
-        lassign [dict get $extent $key] low high
-        dict set extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set extent $key [list $x $x]
-    }
-}
-
 proc stub {channel net x y} {
     set track [track_y $channel $net]
     via1 $x $y
@@ -177,47 +166,6 @@ foreach {name net x} {xccs Y_S 2.0 xcct Y_T 15.0} {
     }
 }
 
-# trunks join a net's tracks across channels
-set trunk_x [dict create]
-set x -1.0
-foreach net $trunks {
-    dict set trunk_x $net $x
-    set x [expr {$x - $pitch}]
-}
-
-# ports reach the left edge on their tracks
-set left [expr {-1.0 - [llength $trunks] * $pitch - 0.2}]
 set ports {VDD ip_top PB ip_top OUT_S ip_top OUT_T ip_top CORE_EN pair SENSE_ON pair VSS sink NB sink}
-foreach {net channel} $ports {
-    reach $channel $net $left
-}
-
-dict for {key span} $extent {
-    lassign $key channel net
-    lassign $span low high
-    set y [track_y $channel $net]
-    if {[dict exists $trunk_x $net]} {
-        via2 [dict get $trunk_x $net] $y
-        lappend trunk_rows($net) $y
-        set low [expr {min($low, [dict get $trunk_x $net])}]
-    }
-    rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-}
-
-foreach net $trunks {
-    set x [dict get $trunk_x $net]
-    set rows [lsort -real $trunk_rows($net)]
-    rect metal2 [expr {$x - 0.15}] [lindex $rows 0] [expr {$x + 0.15}] [lindex $rows end]
-}
-
-foreach {net channel} $ports {
-    set y [track_y $channel $net]
-    box [q [expr {$left - 0.2}]] [q [expr {$y - 0.2}]] [q [expr {$left + 0.2}]] [q [expr {$y + 0.2}]]
-    label $net c metal3
-}
-
-select top cell
-puts "lesam_core bbox [box values]"
-file mkdir $root/build/layout
-gds write $root/build/layout/lesam_core.gds
-quit -noprompt
+route_left $trunks $ports
+write_cell lesam_core

@@ -210,8 +210,4 @@ set x [segment_x trim 0]
 box [q [expr {$x - 0.1}]] [q $y1] [q [expr {$x + 0.1}]] [q $y2]
 label VSS c metal1
 
-select top cell
-puts "lesam_lpf bbox [box values]"
-file mkdir $root/build/layout
-gds write $root/build/layout/lesam_lpf.gds
-quit -noprompt
+write_cell lesam_lpf

@@ -20,23 +20,6 @@ set fixed_tracks {
     p {VSS CKT CKE CKR VDD shield OUTA OUTB shield XA XB shield}
 }
 
-proc via1_tall {x y} {
-    pad metal1 $x $y 0.13 0.16
-    pad metal2 $x $y 0.13 0.16
-    pad m2c $x $y 0.13 0.13
-}
-
-proc reach {channel net x} {
-    global extent
-    set key "$channel $net"
-    if {[dict exists $extent $key]} {
-        lassign [dict get $extent $key] low high
-        dict set extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set extent $key [list $x $x]
-    }
-}
-
 proc track_y {channel net} {
     global channel_base track_index pitch
     return [expr {$channel_base($channel) + [dict get $track_index "$channel $net"] * $pitch}]
@@ -454,8 +437,4 @@ foreach net {VDD VSS CLK Q} {
     label $net c metal3
 }
 
-select top cell
-puts "lesam_strongarm bbox [box values]"
-file mkdir $root/build/layout
-gds write $root/build/layout/lesam_strongarm.gds
-quit -noprompt
+write_cell lesam_strongarm

@@ -16,24 +16,6 @@ proc track_y {channel net} {
     return [expr {$channel_base($channel) + $index * $pitch}]
 }
 
-proc reach {channel net x} {
-    global extent
-    set key "$channel $net"
-    if {[dict exists $extent $key]} {
-        lassign [dict get $extent $key] low high
-        dict set extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set extent $key [list $x $x]
-    }
-}
-
-# via1 turned a quarter, so that the pads of a short device's source and drain keep apart
-proc via1_tall {x y} {
-    pad metal1 $x $y 0.13 0.16
-    pad metal2 $x $y 0.13 0.16
-    pad m2c $x $y 0.13 0.13
-}
-
 proc stub {channel net x y {via via1}} {
     set track [track_y $channel $net]
     $via $x $y
@@ -231,51 +213,10 @@ for {set row 0} {$row < 10} {incr row} {
 set band_end [row band_low band_high $band_x $band_y [concat $inverters_n $switches]]
 row band_low band_high [expr {$band_end + 2.0}] $band_y $inverters_p
 
-# trunks join a net's tracks across channels
 set trunks {VSS DB G0 G1 G2 G3 G4 G5 GX XUB C0B C1B C2B C3B C4B C5B}
-set trunk_x [dict create]
-set x -1.0
-foreach net $trunks {
-    dict set trunk_x $net $x
-    set x [expr {$x - $pitch}]
-}
-
-# ports reach the left edge on their tracks
-set left [expr {-1.0 - [llength $trunks] * $pitch - 0.2}]
 set ports {
     VDD band_low VSS band_low FIN_S band_low FIN_T band_low DB array1
     C0 band_high C1 band_high C2 band_high C3 band_high C4 band_high C5 band_high XU band_high
 }
-foreach {net channel} $ports {
-    reach $channel $net $left
-}
-
-dict for {key span} $extent {
-    lassign $key channel net
-    lassign $span low high
-    set y [track_y $channel $net]
-    if {[dict exists $trunk_x $net]} {
-        via2 [dict get $trunk_x $net] $y
-        lappend trunk_rows($net) $y
-        set low [expr {min($low, [dict get $trunk_x $net])}]
-    }
-    rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-}
-
-foreach net $trunks {
-    set x [dict get $trunk_x $net]
-    set rows [lsort -real $trunk_rows($net)]
-    rect metal2 [expr {$x - 0.15}] [lindex $rows 0] [expr {$x + 0.15}] [lindex $rows end]
-}
-
-foreach {net channel} $ports {
-    set y [track_y $channel $net]
-    box [q [expr {$left - 0.2}]] [q [expr {$y - 0.2}]] [q [expr {$left + 0.2}]] [q [expr {$y + 0.2}]]
-    label $net c metal3
-}
-
-select top cell
-puts "lesam_trimdac bbox [box values]"
-file mkdir $root/build/layout
-gds write $root/build/layout/lesam_trimdac.gds
-quit -noprompt
+route_left $trunks $ports
+write_cell lesam_trimdac
