@@ -442,10 +442,14 @@ Crossings
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, with ``make crossings`` (``benches/crossings.toml``;
-fast and hot at low supply is the fast corner at 1.62 V). Figures are from the
-schematic, without mismatch. No block stopped working and no row was missed,
-so no case was added as a row. The stretch row ``step_drift`` misses at every
-crossing as it does at the corners (F2).
+fast and hot at low supply is the fast corner at 1.62 V), at commit a36fec0
+with the levers of the sign-off time in. Figures are from the schematic,
+without mismatch, except the low-pass, which is the drawn block as
+extracted. No block stopped working and no row was missed. The case that
+the block fixtures had hidden, the shunt M3 at the DAC ends with the real
+bias at ss, 1.62 V, 0 C and low passives (G5), is now a row of its own,
+``shunt_current``, from ``blk_bias``. The stretch row ``step_drift`` misses
+at every crossing as it does at the corners (F2).
 
 .. list-table::
    :header-rows: 1
@@ -461,30 +465,35 @@ crossing as it does at the corners (F2).
      - 10.36
      - 5.91
    * - ``blk_bias``, latest line settled (us)
-     - 30.9
-     - 26.5
-     - 29.7
-     - 26.9
-   * - ``blk_bias``, burst current (uA)
-     - 1.28
-     - 1.37
-     - 1.29
-     - 1.14
+     - 31.9
+     - 27.2
+     - 29.8
+     - 24.0
+   * - ``blk_bias``, burst current of the bias (uA)
+     - 1.67
+     - 1.91
+     - 1.78
+     - 1.47
+   * - ``blk_bias``, M3 at its loaded code end, lower side (nA)
+     - 1615
+     - 3103
+     - 2916
+     - 1268
    * - ``startup``, worst start (us), NB unit (nA), DAC unit (nA)
-     - 21.95, 97.5, 22.9
-     - 20.19, 136.9, 18.3
-     - 19.48, 125.7, 17.1
-     - 23.58, 85.2, 20.9
+     - 22.51, 97.5, 22.9
+     - 18.69, 137.2, 18.3
+     - 19.95, 125.8, 17.1
+     - 22.28, 85.4, 20.9
    * - ``blk_core``, gain for 30 mV (mV), follower margin (mV)
-     - 30.06, 254
-     - 30.08, 244
-     - 30.05, 253
-     - 30.12, 343
+     - 30.04, 207
+     - 30.06, 196
+     - 30.03, 206
+     - 30.12, 303
    * - ``stability``, worst phase margin (deg)
-     - 67.6
-     - 67.6
-     - 68.6
-     - 70.5
+     - 64.1
+     - 62.7
+     - 63.1
+     - 67.8
    * - ``blk_trimdac``, step on its fixture (mV), worst DNL (mV)
      - 1.162, 0.006
      - 1.443, 0.001
@@ -492,14 +501,14 @@ crossing as it does at the corners (F2).
      - 1.043, 0.032
    * - ``step``, step with the real bias (mV), drift against 27 C (%)
      - 1.363, 12.3
-     - 1.359, 12.8
+     - 1.360, 12.8
      - 1.352, 12.3
      - 1.117, 12.9
-   * - ``blk_lpf``, corner (kHz), attenuation at 2 MHz (dB)
+   * - ``blk_lpf``, corner (kHz), attenuation at 2 MHz (dB), extracted
      - as fast (no supply)
-     - 96.1, 35.9
-     - 89.6, 37.3
-     - 132.1, 30.1
+     - 93.1, 36.9
+     - 86.8, 38.3
+     - 127.9, 30.9
    * - ``blk_strongarm``, decision errors, delay (ns)
      - 0, 40.4
      - 0, 46.3
@@ -511,16 +520,15 @@ crossing as it does at the corners (F2).
      - 96.40, 0
      - 96.40, 0
 
-The rows of ``blk_bias``, ``startup`` and ``step`` were run again on the
-bias with the resistor-referenced DAC current (``signoff sim
-benches/crossings.toml blk_bias startup step`` at the three crossings with
-``--samples 0 --schematic``, and ``signoff sim signoff/lesam.toml`` with
-``--corner fast --at vdd=1.62`` for the first column); the other rows are
-from the earlier bias, whose NB and PB lines are unchanged. The latest bias
-line settles within 30.9 us at every crossing. The step with the real bias
-spans 1.12 to 1.36 mV over the crossings, since neither the passives nor the
-supply enter it, so the trim range spans about 35 to 43 mV each way, above
-the 16.5 mV of a 5-sigma offset.
+With I_P doubled, M3 runs at about 2.1 uA at code 32 in place of 0.8 uA, so
+Y rises by about 45 mV and the followers' margin falls by as much: 196 mV
+at its lowest (ss, 1.80 V, 70 C), against the 100 mV that the headroom rule
+asks for. The step with the real bias spans 1.12 to 1.36 mV over the
+crossings, since neither the passives nor the supply enter it, so the trim
+range spans about 35 to 43 mV each way, above the 16.5 mV of a 5-sigma
+offset.
+
+SHUNT_ENABLE_PARAGRAPH
 
 Held code over temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -66,6 +66,19 @@ The figures below come from one run of `.ci/run` on a clean clone of commit d1c7
 
 The drawn core measures 56.3 by 57.5 um (3236 um2) with 345 fF of extracted wiring capacitance, and passes DRC in KLayout and Magic and LVS. Four planted faults were caught in that run: a sense finger's well tie left out of the layout (`floating_sense_well`, LVS of `signoff/lesam_core.toml`), the bias's start-up kick device left unconnected (`startup_kick_open`, caught by `startup_level_low`), the trim resistor drawn 64 um long in the low-pass (`trim_resistor_long`, caught by the model's `model_step` at 2.17 to 2.67 mV), and the comparator strobe one clock late in the logic (`strobe_late`, caught by `logic_failures` with 2562 failures). The design review, the crossing runs and the held-code readings are in `doc/design_review.rst`, and the run time by bench is in `doc/design_notes.rst`.
 
+## Drawn blocks
+
+Four blocks are drawn in Magic Tcl with the kit's device generators and wired by hand, one script a block under `layout/`. Each passes DRC in KLayout and Magic and LVS in its own configuration of kind analog, with one row on the block alone from its own fixture bench, and the whole circuit simulates it as extracted (capacitance only). The bias, the switched-capacitor resistor and the non-overlap generator are simulated as schematics with estimated wire loads.
+
+| block | size (um) | area (um2) | extracted wiring (fF) | matching | own row |
+|---|---|---|---|---|---|
+| lesam_core | 56.3 x 65.5 | 3686 | 413 | common-centroid A-BB-A sense pair with dummies, every follower finger in its own well with equal gaps, I_P units in a checkerboard | `core_gain_30mv` |
+| lesam_trimdac | 152.8 x 127.8 | 19517 | 1155 | 8 by 8 unit array in a ring of 36 dummies, each binary group common-centroid, one DB comb, steering switches mirrored | `trimdac_step` |
+| lesam_lpf (placed twice) | 55.0 x 41.8 | 2301 | 125 | equal straight res_high_po segments with end dummies, capacitors as 4/16 units in two mirrored columns | `lpf_corner_khz` |
+| lesam_strongarm | 60.6 x 72.3 | 4386 | 315 | input pair as a cross-coupled quad with dummies, latch rows mirrored about the clock devices, inputs between shields | `decisions_wrong`, `delay_worst_ns` |
+
+The whole circuit takes the drawn DAC, low-pass and comparator from signoff's extraction with each group of parallel units merged into one kit device with m and mult and the dummies dropped (`benches/merge_units.py`), which keeps every wiring capacitance and cut the time of a whole-circuit run by a quarter.
+
 ![Layouts](doc/lesam_layout.png)
 
 *The four drawn blocks at one scale, from their GDS (`make plot`): the extractor core (I_P units in two rows at the top, the A-BB-A follower row with its dummies, the nfet row and the two MIM caps), the trim DAC (the 8 by 8 unit array in its ring of dummies, with the steering switches mirrored below it), the low-pass (capacitor units in two mirrored columns about the resistor array) and the comparator (the input quad in two rows, the latch rows about the clock devices, and the logic at the top right).*
