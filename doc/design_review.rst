@@ -605,20 +605,20 @@ shown instead at slow and at ff, 70 C, 1.62 V (``blk_strongarm``).
      - 255
    * - lesam_core
      - sense and twin followers
-     - 343
-     - 253
+     - 303
+     - 206
    * - lesam_core
      - I_B sinks
-     - 561
-     - 471
+     - 601
+     - 518
    * - lesam_core
      - shunt M3
-     - 957
-     - 786
+     - 942
+     - 768
    * - lesam_core
      - I_P units (pfet_01v8_lvt)
-     - 522
-     - 1012
+     - 527
+     - 1018
    * - lesam_trimdac
      - units of group 0, group 5
      - 811, 868
@@ -628,5 +628,8 @@ shown instead at slow and at ff, 70 C, 1.62 V (``blk_strongarm``).
      - 843
      - 1337
 
-At the code ends M3 carries 1.5 uA and Y rises by about 25 mV, which takes the
-same amount from the followers' margin; it stays above 220 mV at fast.
+The core's figures are from ``signoff sim signoff/lesam.toml blk_core --corner
+slow,fast --schematic`` with I_P at 3.2 uA. At the code ends M3 of the side
+without DAC units carries about 3.1 uA against 2.2 uA at code 32, so Y rises by
+about 15 mV more and the followers keep about 190 mV at fast; that figure is a
+hand estimate from the shunt's weak-inversion slope, not a run.
