@@ -528,7 +528,13 @@ crossings, since neither the passives nor the supply enter it, so the trim
 range spans about 35 to 43 mV each way, above the 16.5 mV of a 5-sigma
 offset.
 
-SHUNT_ENABLE_PARAGRAPH
+The failing case of G5 was run again on the whole circuit with the four
+blocks drawn and extracted, at ss, 1.62 V, 0 C with low passives
+(``signoff sim benches/crossings.toml enable --corner slow_rc_low`` at commit
+a36fec0). Codes 0 and 63 now read -35.15 and +35.15 mV (VOUT 0.968 and
+1.003 V), where they read -59.5 and +59.5 mV before, code 32 reads 0.57 mV,
+and the outputs are valid within 46.7 us of EN at every code, against 61 us
+on the loaded side before.
 
 Held code over temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
