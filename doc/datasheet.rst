@@ -73,7 +73,7 @@ Pins
      - one supply for the analog blocks and the logic
    * - CLK
      - input
-     - CMOS, 2 MHz
+     - CMOS, 2 MHz, edges of 2 ns or less
      - clock of the switched-capacitor resistor and of the logic; must run
        while EN is high
    * - EN

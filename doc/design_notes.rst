@@ -812,19 +812,23 @@ copy run at the same time, readings held to 10 uV.
      - VOUT 10 uV, reading 0
      - yes
    * - Host pins (CODE_OUT, DONE) straight from the logic's bridges, without
-       the seven kit buffers that no analog block reads; pin edges of 5 ns;
-       ``vntol`` 10 uV
+       the seven kit buffers that no analog block reads, and ``vntol``
+       10 uV
+     - LEVER2_TIMES
+     - LEVER2_READINGS
+     - yes
+   * - The same with pin edges of 5 ns in place of 2 ns
      - 0.86 on ``gain`` (341 to 292 s), 0.90 on ``trim`` (258 to 232 s),
        0.82 on ``supply`` (702 to 578 s)
      - ``gain`` fresh 0.6015 to 0.6016 mV, change 30.069 mV both;
        ``supply`` within 0.3 uV; ``trim`` 0.60210 to 0.60217 mV (the
        nominal sample has no offset, so codes 31 and 32 tie, and the search
        took 31 in place of 32)
-     - yes
+     - no: the logic's gate netlist stops counting (below)
    * - Pin edges of 5 ns alone
      - 0.96 of the iterations
      - VOUT 74 uV, reading 0.1 uV
-     - in the above
+     - no
    * - ``vntol`` 10 uV alone
      - 0.98 of the iterations
      - VOUT below 10 uV, reading 0
@@ -865,3 +869,18 @@ put the ladder's slowest time constant near 1.5 us, so that step needs
 about 8 us to come within 10 uV. The reading window starts 9 us after DONE,
 so at most 1 us, under 1% of the deck, could go without moving the offset
 reading.
+
+Logic stopped by slow clock edges
+---------------------------------
+
+With the pins' edges at 5 ns in place of 2 ns, tried to save time points,
+the logic's gate netlist never raised CORE_EN: in ``stress`` at tt (EN at
+40 us, run to 85 us) and in a deck of the gate netlist alone at tt, run to
+45 us, where 2 ns edges gave CORE_EN 39.63 us after EN. The whole circuit
+with the gate netlist behaved the same way with ``vntol`` at its default,
+so the edges alone stop it. The d_cosim benches, whose clock passes an
+ideal threshold into the logic, had shown nothing. The kit's cells are
+characterised for transitions up to 1.5 ns, and the gate netlist takes CLK
+from the pin as it comes, with no clock buffer. Every bench drives the pins with 2 ns edges again, and
+the datasheet gives 2 ns as the longest edge on CLK. Why the settle count
+stops with slower edges was not analysed further.

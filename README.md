@@ -136,7 +136,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for analog and logic |
-| CLK | input | 2 MHz clock for the switched-capacitor resistor and the logic; must run while EN is high |
+| CLK | input | 2 MHz clock for the switched-capacitor resistor and the logic, edges of 2 ns or less; must run while EN is high |
 | EN | input | burst enable: 1 measure, 0 stress |
 | RST_N | input | asynchronous logic reset, active low |
 | TRIM_START | input | a 0-to-1 change while EN is high starts the trim search |
