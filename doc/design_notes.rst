@@ -814,8 +814,10 @@ copy run at the same time, readings held to 10 uV.
    * - Host pins (CODE_OUT, DONE) straight from the logic's bridges, without
        the seven kit buffers that no analog block reads, and ``vntol``
        10 uV
-     - LEVER2_TIMES
-     - LEVER2_READINGS
+     - 0.91 on ``gain`` (341 to 309 s), 0.95 on ``trim`` (258 to 244 s),
+       0.90 on ``supply`` (702 to 633 s)
+     - ``gain`` fresh 0.6015 to 0.6016 mV, change 30.069 mV both;
+       ``trim`` 0.6021 mV and code 32 both; ``supply`` within 0.2 uV
      - yes
    * - The same with pin edges of 5 ns in place of 2 ns
      - 0.86 on ``gain`` (341 to 292 s), 0.90 on ``trim`` (258 to 232 s),
