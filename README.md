@@ -27,44 +27,48 @@ Rows with mismatch run 20 fixed-seed samples at each corner. The crossings that 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d1c7eb0 with an empty HOME: `signoff run signoff/lesam_core.toml` and `signoff run signoff/lesam.toml` both ended SIGNOFF PASS, and `signoff/pending` holds only the stretch row step_drift, unmet and printed with its best figure. The run took 61 minutes on 8 cores (415 CPU minutes), against the specification's aim of 30 minutes; `doc/design_notes.rst` gives the time by bench. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the drawn core as extracted by Magic (capacitance only) and every other block as its schematic, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 89fca1f with an empty HOME: the four block configurations and `signoff run signoff/lesam.toml` all ended SIGNOFF PASS (36 of 36 rows, five planted faults caught, 105 tests passed), and `signoff/pending` holds only the stretch row step_drift, unmet and printed with its best figure. The run took 67 minutes on 8 cores and 494 CPU minutes, against the specification's aim of 30 minutes and a budget of 400 CPU minutes that it misses; `doc/design_notes.rst` gives the time by bench and the levers tried. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the core, the trim DAC, the low-pass and the comparator as extracted by Magic (capacitance only; the DAC's, low-pass's and comparator's parallel units merged) and the bias, the switched-capacitor resistor and the non-overlap generator as schematics, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
 
 | row | limit | result | corners | from |
 |---|---|---|---|---|
-| core_gain_30mv, core alone, OUT_S minus OUT_T for 30 mV | 27 to 33 mV | 30.10 to 30.12 mV | tt, slow, fast | extracted core |
-| gain_30mv, output change for a 30 mV shift | 27 to 33 mV | 30.06 to 30.12 mV | tt, slow, fast | extracted core in the schematic |
-| offset_trimmed, residual offset after trim | at most 6 mV | 2.27 mV worst | 20 samples at each corner | extracted core in the schematic |
-| offset_trimmed_stretch (stretch) | at most 3 mV | 2.27 mV worst | 20 samples at each corner | extracted core in the schematic |
-| offset_untrimmed (reported) | at most 39.375 mV | 7.28 mV worst | 20 samples at each corner | extracted core in the schematic |
-| ripple_pp, output ripple | at most 3 mV | 0.015 mV worst | tt, slow, fast | extracted core in the schematic |
-| trim_time, search after its start | at most 120 us | 96.13 us worst | 20 samples at each corner | extracted core in the schematic |
-| valid_time, output valid after enable | at most 150 us | 48.2 to 48.9 us | tt, slow, fast | extracted core in the schematic |
-| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.04 to 0.30 mV | tt, slow, fast | extracted core in the schematic |
-| burst_current, mean from EN to the end of the reading (100 us) | at most 20 uA | 5.91 uA, logic as kit gates included | tt | extracted core in the schematic |
-| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 29.48 mV | tt | extracted core in the schematic |
-| function, the same at every corner | 25.75 to 34.25 mV | 29.48 to 30.74 mV | tt, slow, fast | extracted core in the schematic |
-| fvf_phase_margin, worst of both loops, codes 0, 32, 63, two bias sets | at least 45 deg | 65.97 to 68.60 deg | tt, slow, fast | extracted core in the schematic |
-| bias_startup, NB and DAC unit currents settled | at most 100 us | 18.4 to 27.8 us | tt, slow, fast | schematic |
+| core_gain_30mv, core alone, OUT_S minus OUT_T for 30 mV | 27 to 33 mV | 30.08 to 30.12 mV | tt, slow, fast | extracted core |
+| trimdac_step, DAC step on its fixture, block alone | 1.0 to 1.5 mV | 1.162 to 1.390 mV | tt, slow, fast | extracted DAC |
+| lpf_corner_khz, low-pass corner, block alone | 60 to 160 kHz | 95.9 to 115.9 kHz | tt, slow, fast | extracted low-pass |
+| decisions_wrong, delay_worst_ns, comparator at plus and minus 1 mV, 0.81 and 1.02 V | 0, at most 250 ns | 0, 60.96 to 74.07 ns | tt, slow, fast | extracted comparator |
+| gain_30mv, output change for a 30 mV shift | 27 to 33 mV | 30.03 to 30.11 mV | tt, slow, fast | four blocks extracted |
+| offset_trimmed, residual offset after trim | at most 6 mV | 1.70 mV worst | 20 samples at each corner | four blocks extracted |
+| offset_trimmed_stretch (stretch) | at most 3 mV | 1.70 mV worst | 20 samples at each corner | four blocks extracted |
+| offset_untrimmed (reported) | at most 39.375 mV | 7.39 mV worst | 20 samples at each corner | four blocks extracted |
+| ripple_pp, output ripple | at most 3 mV | 0.010 mV worst | tt, slow, fast | four blocks extracted |
+| trim_time, search after its start | at most 120 us | 96.12 us | 20 samples at each corner | four blocks extracted |
+| valid_time, output valid after enable | at most 150 us | 49.36 to 49.50 us | tt, slow, fast | four blocks extracted |
+| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.02 to 0.31 mV | tt, slow, fast | four blocks extracted |
+| burst_current, mean from EN to the end of the reading (100 us) | at most 20 uA | 8.48 uA, logic as kit gates included | tt | four blocks extracted |
+| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.67 mV | tt | four blocks extracted |
+| function, the same at every corner | 25.75 to 34.25 mV | 30.67 to 30.71 mV | tt, slow, fast | four blocks extracted |
+| fvf_phase_margin, worst of both loops, codes 0, 32, 63, two bias sets | at least 45 deg | 55.66 to 59.50 deg | tt, slow, fast | extracted core, DAC and low-pass on a bias fixture |
+| bias_startup, NB and DAC unit currents settled | at most 100 us | 17.97 to 25.39 us | tt, slow, fast | schematic |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic | RTL in Icarus |
-| model_gain_error, model gain against the whole circuit | at most 3 % | 0.01 to 0.14 % | tt, slow, fast | model against extracted core in the schematic |
+| model_gain_error, model gain against the whole circuit | at most 3 % | 0.02 to 0.15 % | tt, slow, fast | model against four blocks extracted |
 | flow_setup_slack, flow_hold_slack, worst of the slow and fast libraries, 5% derate | at least 0 ns | 148.7 ns, 0.124 ns | slow and fast libraries in one run | routed logic |
 | flow_violations, routing DRC and antenna | 0 | 0 | | routed logic |
-| stress_current (own), supply current with EN low | at most 1000 nA | 35.3 to 558 nA, logic as kit gates included | tt, slow, fast | extracted core in the schematic |
-| gates_settle, gates_code, gates_done (own), the logic as kit gates running in the stress bench | 39.5 to 40 us, code 32, at most 0.2 V | 39.63 us, 32, 6.5 uV | tt, slow, fast | extracted core in the schematic |
-| stress_drop (own), sense VSG below VDD, STRESS_EN high | at most 20 mV | 0.053 mV worst | tt, slow, fast | extracted core in the schematic |
-| relaxed_before_trim (own), sense VSG with STRESS_EN low | at most 20 mV | 0.0012 mV worst | tt, slow, fast | extracted core in the schematic |
-| startup_level_low, startup_level_high (own), NB unit at the end of every start-up case | 60 to 160 nA | 99.2 to 109.1 nA | tt, slow, fast | schematic |
+| stress_current (own), supply current with EN low | at most 1000 nA | 35.3 to 558 nA, logic as kit gates included | tt, slow, fast | four blocks extracted |
+| gates_settle, gates_code, gates_done (own), the logic as kit gates running in the stress bench | 39.5 to 40 us, code 32, at most 0.2 V | 39.63 us, 32, 6.4 uV | tt, slow, fast | four blocks extracted |
+| stress_drop (own), sense VSG below VDD, STRESS_EN high | at most 20 mV | 0.053 mV worst | tt, slow, fast | four blocks extracted |
+| relaxed_before_trim (own), sense VSG with STRESS_EN low | at most 20 mV | 0.0012 mV worst | tt, slow, fast | four blocks extracted |
+| startup_level_low, startup_level_high (own), NB unit at the end of every start-up case | 60 to 160 nA | 99.2 to 109.4 nA | tt, slow, fast | schematic |
 | startup_db_low, startup_db_high (own), DAC unit at the end of every start-up case | 12 to 30 nA | 15.5 to 22.9 nA | tt, slow, fast | schematic |
-| enable_level_low, enable_level_high (own), final VOUT and VREP | 0.75 to 1.25 V | 0.810 to 1.017 V | tt, slow, fast | extracted core in the schematic |
-| strobe_lag (own), reading's change over the 5 us before a strobe | at most 0.3 mV | 0.027 mV worst | 20 samples at each corner | extracted core in the schematic |
+| enable_level_low, enable_level_high (own), final VOUT and VREP | 0.75 to 1.25 V | 0.811 to 1.017 V | tt, slow, fast | four blocks extracted |
+| strobe_lag (own), reading's change over the 5 us before a strobe | at most 0.3 mV | 0.039 mV worst | 20 samples at each corner | four blocks extracted |
 | held_trim_start (own), strobes with TRIM_START held high at enable | 0 | 0 | logic | RTL in Icarus |
-| comparator_offset (own), sigma at 0.85 V common mode | at most 1 mV | 0.74 to 0.78 mV | 20 samples at each corner | schematic |
-| bias_settle (own), latest bias line within 1% from EN | at most 40 us | 35.8 us worst | 20 samples at each corner | schematic |
-| dac_step (own), trim step fitted from the search | 1.0 to 1.5 mV | 1.08 to 1.39 mV | 20 samples at each corner | extracted core in the schematic |
-| model_step (own), the model's trim step with the real bias | 1.0 to 1.5 mV | 1.107 to 1.371 mV | tt, slow, fast | model |
-| step_drift (own, stretch), step at 0 or 70 C against 27 C | at most 5 % | 12.3 to 13.0 % (unmet) | tt, slow, fast | schematic |
+| comparator_offset (own), sigma at 0.85 V common mode | at most 1 mV | 0.53 to 0.54 mV | 20 samples at each corner | extracted comparator |
+| bias_settle (own), latest bias line within 1% from EN | at most 40 us | 33.5 us worst | 20 samples at each corner | extracted core and DAC as loads of the schematic bias |
+| shunt_current (own), M3 of the side carrying all 63 DAC units, codes 0 and 63 | at least 200 nA | 1327 nA lowest | 20 samples at each corner | extracted core and DAC on the schematic bias |
+| dac_step (own), trim step fitted from the search | 1.0 to 1.5 mV | 1.08 to 1.38 mV | 20 samples at each corner | four blocks extracted |
+| model_step (own), the model's trim step with the real bias | 1.0 to 1.5 mV | 1.103 to 1.352 mV | tt, slow, fast | model |
+| step_drift (own, stretch), step at 0 or 70 C against 27 C | at most 5 % | 12.3 to 13.0 % (unmet) | tt, slow, fast | schematic bias and extracted DAC |
 
-The drawn core measures 56.3 by 57.5 um (3236 um2) with 345 fF of extracted wiring capacitance, and passes DRC in KLayout and Magic and LVS. Four planted faults were caught in that run: a sense finger's well tie left out of the layout (`floating_sense_well`, LVS of `signoff/lesam_core.toml`), the bias's start-up kick device left unconnected (`startup_kick_open`, caught by `startup_level_low`), the trim resistor drawn 64 um long in the low-pass (`trim_resistor_long`, caught by the model's `model_step` at 2.17 to 2.67 mV), and the comparator strobe one clock late in the logic (`strobe_late`, caught by `logic_failures` with 2562 failures). The design review, the crossing runs and the held-code readings are in `doc/design_review.rst`, and the run time by bench is in `doc/design_notes.rst`.
+Five planted faults were caught in that run: a sense finger's well tie left out of the core's layout (`floating_sense_well`, LVS of `signoff/lesam_core.toml`), one DAC unit's gate contact drawn without its vias (`unit_gate_open`, LVS of `signoff/lesam_trimdac.toml`), the bias's start-up kick device left unconnected (`startup_kick_open`, caught by `startup_level_low`), the trim resistor sized 64 um long in the low-pass's schematic and layout (`trim_resistor_long`, caught by the model's `model_step`), and the comparator strobe one clock late in the logic (`strobe_late`, caught by `logic_failures`). The design review, the crossing runs, the comparison of the whole circuit with the core alone drawn and the held-code readings are in `doc/design_review.rst`.
 
 ## Drawn blocks
 
@@ -83,13 +87,15 @@ The whole circuit takes the drawn DAC, low-pass and comparator from signoff's ex
 
 *The four drawn blocks at one scale, from their GDS (`make plot`): the extractor core (I_P units in two rows at the top, the A-BB-A follower row with its dummies, the nfet row and the two MIM caps), the trim DAC (the 8 by 8 unit array in its ring of dummies, with the steering switches mirrored below it), the low-pass (capacitor units in two mirrored columns about the resistor array) and the comparator (the input quad in two rows, the latch rows about the clock devices, and the logic at the top right).*
 
+## Curves
+
 ![Offset before and after trim](doc/lesam_offset.png)
 
-*Offset at zero shift before trim and after a trim at the same corner, 20 mismatch samples at each corner (`trim` bench, extracted core in the schematic, run at d1c7eb0; `make plots`).*
+*Offset at zero shift before trim and after a trim at the same corner, 20 mismatch samples at each corner (`trim` bench, four blocks extracted, clean-clone run of 89fca1f; `make plots`).*
 
 ![Reading error against shift](doc/lesam_gain.png)
 
-*Reading change less the sense shift: model lines with the `model` bench's parameters at each corner, transistor dots from the `gain` bench (run at d1c7eb0).*
+*Reading change less the sense shift: model lines with the `model` bench's parameters at each corner and transistor dots from the `gain` bench at 30 mV (clean-clone run of 89fca1f), and crosses at 10, 20, 45 and 60 mV from `make gain-sweep` (run at commit 17076f1, where the pins still had 5 ns edges, which moved a reading by 0.1 uV), all with the four blocks extracted.*
 
 ## Set-up and use
 
