@@ -208,9 +208,10 @@ temperature given once here.
 Benches drive every pin through 1 kOhm with 2 ns edges, load VOUT and VREP
 with 1 pF each and the digital outputs with 0.5 pF each, and emulate aging
 by a threshold shift on the sense device. Rows with mismatch run 20 samples
-with fixed seeds at each corner. The drawn core is simulated as extracted
-by Magic (capacitance only), every other block as its schematic with
-estimated wire loads, and the logic as RTL through d_cosim, except in the
+with fixed seeds at each corner. The core, the trim DAC, the low-pass and the
+comparator are simulated as extracted by Magic (capacitance only, the
+arrays' parallel units merged), the bias, the switched-capacitor resistor
+and the non-overlap generator as schematics with estimated wire loads, and the logic as RTL through d_cosim, except in the
 supply-current benches (``current`` and ``stress``), which run its gate
 netlist on the kit's standard cells. A reading is the mean of VOUT minus
 VREP from 90 to 100 us after EN.
@@ -221,9 +222,9 @@ Characteristics
 Typical values are those of the tt corner, minimum and maximum those over the
 three corners, and over the 20 mismatch samples at each where the row has
 them. Unless a row says otherwise, every figure comes from the sign-off run
-of ``signoff run signoff/lesam.toml`` named in the README's results (``.ci/run`` on a clean clone of commit d1c7eb0).
-"Extracted" means the whole circuit with the drawn core as extracted and every
-other block as its schematic, "schematic" a block alone, "model" the Python
+of ``signoff run signoff/lesam.toml`` named in the README's results (``.ci/run`` on a clean clone of commit 89fca1f).
+"Extracted" means the whole circuit with the four drawn blocks as extracted and
+the other blocks as schematics, "schematic" a block alone, "model" the Python
 model with its parameters from the ``model`` bench at that corner.
 
 .. list-table::
@@ -237,45 +238,45 @@ model with its parameters from the ``model`` bench at that corner.
      - Unit
      - Source
    * - Reading change for a 30 mV sense shift
-     - 30.06
-     - 30.08
-     - 30.12
+     - 30.03
+     - 30.07
+     - 30.11
      - mV
      - extracted, ``gain``
    * - Same after trim and a re-enable with the stored code
-     - 29.48
-     - 29.48
-     - 30.74
+     - 30.67
+     - 30.67
+     - 30.71
      - mV
      - extracted, ``function``
    * - Gain of the model against the transistors, difference
      -
-     - 0.14
-     - 0.14
+     - 0.15
+     - 0.15
      - %
      - model and extracted, ``model``
    * - Offset before trim, magnitude (20 samples a corner)
      -
-     - 2.61 (mean)
-     - 7.28
+     - 2.65 (mean)
+     - 7.39
      - mV
      - extracted, ``trim``
    * - Residual offset after trim at the same corner, magnitude
      -
-     - 0.63 (mean)
-     - 2.27
+     - 0.57 (mean)
+     - 1.70
      - mV
      - extracted, ``trim``
    * - Trim step, fitted from the search
      - 1.08
      - 1.21 (mean)
-     - 1.39
+     - 1.38
      - mV
      - extracted, ``trim``
    * - Trim span, code 0 to 63
-     - 69.8
-     - 76.3
-     - 86.4
+     - 69.5
+     - 75.8
+     - 85.2
      - mV
      - model, ``model``
    * - Trim step at 70 C against 27 C, change (stretch row 5%, unmet)
@@ -291,50 +292,50 @@ model with its parameters from the ``model`` bench at that corner.
      - mV
      - model, ``make model-records``
    * - Output ripple, peak to peak
-     - 0.011
-     - 0.015
-     - 0.015
+     - 0.005
+     - 0.008
+     - 0.010
      - mV
      - extracted, ``ripple``
    * - Output noise of VOUT - VREP, 10 Hz to 100 kHz, codes 0 to 63
-     - 73.9
-     - 80.0 to 83.6
-     - 91.5
+     - 73.4
+     - 79.5 to 82.5
+     - 90.4
      - uV rms
      - estimate from .noise, ``model``
    * - Low-pass corner
-     - 98.9
-     - 107.7
-     - 119.6
+     - 95.9
+     - 104.4
+     - 115.9
      - kHz
      - schematic, ``model``
    * - Trim search time after its start
      -
-     - 96.13
-     - 96.13
+     - 96.12
+     - 96.12
      - us
      - extracted, ``trim``
    * - Output valid to within 1.25 mV after EN, stored code applied
-     - 48.2
-     - 48.7
-     - 48.9
+     - 49.36
+     - 49.50
+     - 49.50
      - us
      - extracted, ``enable``
    * - Reading change from 1.62 to 1.98 V at a 30 mV shift
-     - 0.04
-     - 0.04
-     - 0.30
+     - 0.02
+     - 0.06
+     - 0.31
      - mV
      - extracted, ``supply``
    * - Supply current during a burst, logic included
      -
-     - 5.91
+     - 8.48
      -
      - uA
      - extracted, ``current`` (logic as kit gates)
    * - Supply current in stress mode, EN low
      - 35.3
-     - 60.8
+     - 60.7
      - 558
      - nA
      - extracted, ``stress`` (logic as kit gates)
@@ -345,29 +346,29 @@ model with its parameters from the ``model`` bench at that corner.
      - mV
      - extracted, ``stress``
    * - VOUT and VREP levels
-     - 0.810
+     - 0.811
      - 0.91 to 0.95
      - 1.017
      - V
      - extracted, ``enable``
    * - Phase margin of the extractor loops
-     - 65.97
-     - 66.32
-     - 68.60
+     - 55.66
+     - 55.66
+     - 59.50
      - deg
      - extracted, ``stability``
    * - Reference start-up, NB and DAC unit within 5% of final
-     - 18.4
-     - 18.4
-     - 27.8
+     - 17.97
+     - 17.97
+     - 25.39
      - us
      - schematic, ``startup``
    * - Comparator offset, sigma
-     - 0.74
-     - 0.78
-     - 0.78
+     - 0.53
+     - 0.54
+     - 0.54
      - mV
-     - schematic, ``blk_strongarm``
+     - extracted comparator, ``blk_strongarm``
    * - Logic setup slack, hold slack at 2 MHz, 5% derate
      - 0.124 (hold)
      -
