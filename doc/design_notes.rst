@@ -886,3 +886,56 @@ characterised for transitions up to 1.5 ns, and the gate netlist takes CLK
 from the pin as it comes, with no clock buffer. Every bench drives the pins with 2 ns edges again, and
 the datasheet gives 2 ns as the longest edge on CLK. Why the settle count
 stops with slower edges was not analysed further.
+
+CPU by bench with four blocks drawn
+-----------------------------------
+
+The clean-clone run of commit 89fca1f (``.ci/run``, empty HOME, 8 cores)
+took 67 minutes and 494 CPU minutes of user time, against the budget of
+400. CPU by bench from the file times of each run folder (one ngspice
+thread a run), which add up to 493 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - ``trim`` (20 samples at each corner)
+     - 60
+     - 211.1
+   * - ``blk_bias`` (rows ``bias_settle`` and ``shunt_current``, now with
+       the core and the DAC as loads)
+     - 60
+     - 56.3
+   * - ``stress`` and ``current`` (logic as kit gates)
+     - 3 and 1
+     - 59.6
+   * - ``enable``, ``supply``, ``function``, ``gain``
+     - 12
+     - 91.3
+   * - ``blk_strongarm`` (20 samples at each corner, extracted)
+     - 60
+     - 24.9
+   * - ``model`` and ``model_step``
+     - 6
+     - 22.2
+   * - ``startup``, ``ripple``, ``step``, ``stability``, ``flow``, ``logic``
+     - 14
+     - 19.4
+   * - the planted faults
+     - 5
+     - 8.1
+   * - the four block configurations' rows
+     - 12
+     - 0.3
+
+The budget is missed by 94 CPU minutes. The three new blocks cost about a
+tenth of every whole-circuit run even with their units merged, the real
+loads of ``blk_bias`` doubled its cost (24 to 56 minutes) for the new row
+``shunt_current``, and the kept levers took about 7% and the model fault's
+short bench 13 minutes back. Every lever left that was found on the trim
+deck, where 43% of the CPU goes, moves the simulated reference current
+(``chgtol``, ``xtrtol``) or stops the logic (slower pin edges), so none was
+taken. Reaching 400 needs fewer trim searches a run or a shorter search,
+and the row's 20 samples and the 16 us step are fixed.
