@@ -536,6 +536,58 @@ a36fec0). Codes 0 and 63 now read -35.15 and +35.15 mV (VOUT 0.968 and
 and the outputs are valid within 46.7 us of EN at every code, against 61 us
 on the loaded side before.
 
+Core alone drawn against four blocks drawn
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The whole-circuit rows at tt, with the core alone extracted (``make
+core-only`` at commit a36fec0, five trim samples) and with the four blocks
+extracted (the clean-clone run of 89fca1f, its first five trim samples for
+the sample rows). The core-only run still had 5 ns pin edges, which moved a
+reading by at most 0.1 uV, and with them its ``current`` and ``stress``
+benches ran with the logic's settle count stopped (design notes), so those
+rows are not compared. Its ``gain``, ``function`` and ``supply`` samples were
+stopped before they finished and only their nominal runs are given. The
+samples of the two runs are not the same draws, since the merged units of
+the drawn DAC and comparator draw their mismatch by group, so the sample
+rows compare spreads, not samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row at tt
+     - Core alone
+     - Four blocks
+   * - ``gain_30mv`` (mV)
+     - 30.069
+     - 30.069
+   * - ``function_tt`` (mV)
+     - 30.671
+     - 30.671
+   * - ``supply_change`` (mV)
+     - 0.063
+     - 0.063
+   * - ``valid_time`` (us)
+     - 48.88
+     - 49.50
+   * - ``enable_level_low``, ``enable_level_high`` (V)
+     - 0.912, 0.950
+     - 0.912, 0.950
+   * - ``ripple_pp`` (mV)
+     - 0.018
+     - 0.008
+   * - ``offset_trimmed``, worst of five samples (mV)
+     - 1.373
+     - 0.997
+   * - ``dac_step``, five samples (mV)
+     - 1.175 to 1.220
+     - 1.184 to 1.227
+   * - ``strobe_lag``, worst of five samples (mV)
+     - 0.017
+     - 0.026
+   * - ``model_gain_error`` (%)
+     - 0.145
+     - 0.145
+
 Held code over temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
