@@ -60,6 +60,25 @@ proc reach {channel net x} {
     }
 }
 
+# each channel track as one metal3 strip, reaching its net's trunk where it has one;
+# returns the track heights that each trunk joins
+proc draw_tracks {trunk_x} {
+    global extent
+    set trunk_rows [dict create]
+    dict for {key span} $extent {
+        lassign $key channel net
+        lassign $span low high
+        set y [track_y $channel $net]
+        if {[dict exists $trunk_x $net]} {
+            via2 [dict get $trunk_x $net] $y
+            dict lappend trunk_rows $net $y
+            set low [expr {min($low, [dict get $trunk_x $net])}]
+        }
+        rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+    }
+    return $trunk_rows
+}
+
 # trunks join each net's tracks across channels at the left, and the ports reach the left
 # edge on their tracks; the channels' extents, pitch and track_y are the calling script's
 proc route_left {trunks ports} {
@@ -76,21 +95,11 @@ proc route_left {trunks ports} {
         reach $channel $net $left
     }
 
-    dict for {key span} $extent {
-        lassign $key channel net
-        lassign $span low high
-        set y [track_y $channel $net]
-        if {[dict exists $trunk_x $net]} {
-            via2 [dict get $trunk_x $net] $y
-            lappend trunk_rows($net) $y
-            set low [expr {min($low, [dict get $trunk_x $net])}]
-        }
-        rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-    }
+    set trunk_rows [draw_tracks $trunk_x]
 
     foreach net $trunks {
         set x [dict get $trunk_x $net]
-        set rows [lsort -real $trunk_rows($net)]
+        set rows [lsort -real [dict get $trunk_rows $net]]
         rect metal2 [expr {$x - 0.15}] [lindex $rows 0] [expr {$x + 0.15}] [lindex $rows end]
     }
 

@@ -405,15 +405,8 @@ dict for {channel nets} $fixed_tracks {
 set rows [lsort -real $shield_rows]
 rect metal2 [expr {$shield_trunk - 0.15}] [lindex $rows 0] [expr {$shield_trunk + 0.15}] [lindex $rows end]
 
-dict for {key span} $extent {
-    lassign $key channel net
-    lassign $span low high
-    set y [track_y $channel $net]
-    if {[dict exists $trunk_x $net]} {
-        via2 [dict get $trunk_x $net] $y
-        lappend trunk_rows($net) $y
-    }
-    rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+dict for {net rows} [draw_tracks $trunk_x] {
+    lappend trunk_rows($net) {*}$rows
 }
 
 # the input trunks reach the bottom edge, where the ports are
