@@ -29,7 +29,7 @@ def rtl_port(spice_name):
     match = re.fullmatch(r"c(\d)", name)
     if match:
         return "code_applied", int(match.group(1))
-    match = re.fullmatch(r"(code_in|code_out)(\d)", name)
+    match = re.fullmatch(r"(code_in|code_out|drift)(\d)", name)
     if match:
         return match.group(1), int(match.group(2))
     return name, 0

@@ -17,5 +17,5 @@ set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max 100 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
-# trim dac switch gates plus wiring
+# dac and reading segment switch gates plus wiring
 set_load 0.05 [all_outputs]

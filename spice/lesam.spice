@@ -1,8 +1,9 @@
 * lesam top level
 
-.subckt lesam VDD VSS CLK EN RST_N TRIM_START STRESS_EN
+.subckt lesam VDD VSS CLK EN RST_N TRIM_START READ_START STRESS_EN
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5
-+ CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 CODE_OUT5 DONE VOUT VREP
++ CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 CODE_OUT5 DONE
++ DRIFT0 DRIFT1 DRIFT2 DRIFT3 DRIFT4 DRIFT5 DRIFT6 READ_DONE RANGE VOUT VREP
 
 * clock phases and reference
 xphase VDD VSS CLK EN P1 P1B P2 P2B lesam_nonoverlap
@@ -12,15 +13,17 @@ xbias VDD VSS EN A B NB PB DB lesam_bias
 * extractors, trim and filters
 xcore VDD VSS NB PB CORE_EN_A SENSE_ON_A OUT_S OUT_T lesam_core
 xdac VDD VSS DB C0_A C1_A C2_A C3_A C4_A C5_A XU_A FIN_S FIN_T lesam_trimdac
+xseg VDD VSS DB RD_A FIN_S lesam_readseg
 xlpfs OUT_S FIN_S VOUT VSS lesam_lpf
 xlpft OUT_T FIN_T VREP VSS lesam_lpf
 
 * search
 xcmp VDD VSS CMP_CLK_A VOUT VREP CMP lesam_strongarm
-xctrl VDD VSS CLK EN RST_N TRIM_START STRESS_EN CMP
+xctrl VDD VSS CLK EN RST_N TRIM_START READ_START STRESS_EN CMP
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5
-+ CORE_EN_A SENSE_ON_A C0_A C1_A C2_A C3_A C4_A C5_A XU_A CMP_CLK_A
-+ CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 CODE_OUT5 DONE lesam_ctrl
++ CORE_EN_A SENSE_ON_A C0_A C1_A C2_A C3_A C4_A C5_A XU_A RD_A CMP_CLK_A
++ CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 CODE_OUT5 DONE
++ DRIFT0 DRIFT1 DRIFT2 DRIFT3 DRIFT4 DRIFT5 DRIFT6 READ_DONE RANGE lesam_ctrl
 
 * estimated wire loads, 0.2 fF/um of minimum metal 2
 cw_p1 P1 VSS 10f
@@ -47,4 +50,5 @@ cw_c3 C3_A VSS 40f
 cw_c4 C4_A VSS 40f
 cw_c5 C5_A VSS 40f
 cw_xu XU_A VSS 40f
+cw_rd RD_A VSS 30f
 .ends lesam

@@ -42,6 +42,33 @@ def test_continued_subckt_line():
     assert pins == ["VDD", "VSS", "CLK", "RST_N", "CODE_IN0", "CODE_IN1", "C0", "CODE_OUT0"]
 
 
+@pytest.mark.parametrize("pin, port", [
+    ("C5", ("code_applied", 5)),
+    ("CODE_IN3", ("code_in", 3)),
+    ("CODE_OUT0", ("code_out", 0)),
+    ("DRIFT6", ("drift", 6)),
+    ("READ_START", ("read_start", 0)),
+    ("READ_DONE", ("read_done", 0)),
+    ("RANGE", ("range", 0)),
+    ("RD", ("rd", 0)),
+])
+def test_pin_to_port(pin, port):
+    assert gate_spice.rtl_port(pin) == port
+
+
+def test_cosim_pins_cover_each_bit_once():
+    pins = gate_spice.subckt_ports((ROOT / "spice" / "lesam_ctrl.spice").read_text())["lesam_ctrl"]
+    bits = [gate_spice.rtl_port(pin) for pin in pins if pin not in ("VDD", "VSS")]
+    assert len(set(bits)) == len(bits)
+    widths = {}
+    for port, index in bits:
+        widths[port] = widths.get(port, 0) + 1
+    for port, width in widths.items():
+        assert sorted(index for name, index in bits if name == port) == list(range(width))
+    assert widths["drift"] == 7
+    assert widths["code_in"] == widths["code_applied"] == widths["code_out"] == 6
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda d: d["cells"]["$abc$1$gate"]["connections"].pop("B"), "pin B"),
     (lambda d: d["cells"]["$abc$1$gate"].update(type="sky130_fd_sc_hd__nor2_1"), "does not hold"),

@@ -180,3 +180,27 @@ def test_bias_step_without_a_reading_fails():
         bench.bias_step({"bias_read_0_mv": -38.0})
     with pytest.raises(bench.BenchError):
         bench.bias_step({"bias_read_0_mv": -38.0, "bias_read_63_mv": float("nan")})
+
+
+@pytest.mark.parametrize("shift, drift, clipped", [(0.0, 0, False), (30.0, 24, False), (-10.0, -8, False),
+                                                   (60.0, 39, True), (-40.0, -24, True)])
+def test_reading_drift_and_range(linear, shift, drift, clipped):
+    stored = linear.trim(10.3)
+    assert stored == 23
+    assert linear.read(shift, stored) == (drift, clipped)
+
+
+def test_reading_drift_follows_stored_code(linear):
+    assert linear.read(30.0, 25) == (26, False)
+
+
+def test_held_code_digital_reading_known_answer(linear):
+    law = heldcode_drift.step_law((CASES / "step_bench.log").read_text())
+    offsets = numpy.array([10.3, -10.3])
+    codes, _ = heldcode_drift.drift(linear, law, offsets)
+    readings = heldcode_drift.digital(linear, law, offsets, codes)
+    assert list(readings[27][0]) == [0, 0]
+    assert list(readings[27][1]) == [24, 24]
+    # at 70 C the step is 1.25 * 1.362 / 1.209 = 1.408 mV, so 30 mV reads as 21.3 steps
+    assert readings[70][1][0] == 20
+    assert readings[70][0][0] == -1
