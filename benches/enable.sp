@@ -3,7 +3,7 @@ lesam enable: settling of both outputs after enable, stored code applied
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice
 
-.param t_rst=0.5u t_en=2u t_trim=1 code_in=0 t_stress=1 t_clk=500n t_edge=2n t_ramp=1n
+.param t_rst=0.5u t_en=2u t_trim=1 code_in=0 t_stress=1 t_read=1 t_clk=500n t_edge=2n t_ramp=1n
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 
 .control

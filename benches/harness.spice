@@ -4,6 +4,7 @@ vclk clk_src 0 pulse(0 {vdd} {t_clk/4} {t_edge} {t_edge} {t_clk/2-t_edge} {t_clk
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd})
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+t_edge} {vdd})
 vtrim trim_src 0 pwl(0 0 {t_trim} 0 {t_trim+t_edge} {vdd})
+vread read_src 0 pwl(0 0 {t_read} 0 {t_read+t_edge} {vdd})
 vstress stress_src 0 pwl(0 0 {t_stress} 0 {t_stress+t_edge} {vdd})
 vcin0 cin0_src 0 {vdd*(floor(code_in/1)-2*floor(code_in/2))}
 vcin1 cin1_src 0 {vdd*(floor(code_in/2)-2*floor(code_in/4))}
@@ -16,6 +17,7 @@ rclk clk_src clk 1k
 ren en_src en 1k
 rrst rst_src rst_n 1k
 rtrim trim_src trim_start 1k
+rread read_src read_start 1k
 rstress stress_src stress_en 1k
 rcin0 cin0_src code_in0 1k
 rcin1 cin1_src code_in1 1k
@@ -24,9 +26,10 @@ rcin3 cin3_src code_in3 1k
 rcin4 cin4_src code_in4 1k
 rcin5 cin5_src code_in5 1k
 
-xdut vdd 0 clk en rst_n trim_start stress_en
+xdut vdd 0 clk en rst_n trim_start read_start stress_en
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
-+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done vout vrep lesam
++ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done
++ drift0 drift1 drift2 drift3 drift4 drift5 drift6 read_done range vout vrep lesam
 
 * adc input and pad loads
 cvout vout 0 1p
@@ -38,3 +41,12 @@ ccout3 code_out3 0 0.5p
 ccout4 code_out4 0 0.5p
 ccout5 code_out5 0 0.5p
 cdone done 0 0.5p
+cdrift0 drift0 0 0.5p
+cdrift1 drift1 0 0.5p
+cdrift2 drift2 0 0.5p
+cdrift3 drift3 0 0.5p
+cdrift4 drift4 0 0.5p
+cdrift5 drift5 0 0.5p
+cdrift6 drift6 0 0.5p
+creaddone read_done 0 0.5p
+crange range 0 0.5p

@@ -136,6 +136,25 @@ def step_only():
     return 0
 
 
+def corner_model(workdir, temp_c):
+    """The model at this corner, from its block simulations; its parameters go to model_params.json."""
+    blocks = simulate("benches/model_blocks.sp", tag="model_blocks")
+    noise = {code: simulate("benches/model_noise.sp", {"code": code}, tag=f"model_noise_{code}")
+             for code in NOISE_CODES}
+    bias = simulate("benches/model_bias.sp", tag="model_bias")
+    params, checks = block_parameters(blocks, bias, noise, temp_c)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    return Lesam(check_parameters(params)), checks
+
+
+def corner_temp():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP does not give the corner's temperature")
+
+
 def main():
     if sys.argv[1:] == ["--step"]:
         return step_only()
@@ -144,19 +163,7 @@ def main():
         return 2
     workdir = environment()[1]
     try:
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        print("model: SIGNOFF_TEMP does not give the corner's temperature", file=sys.stderr)
-        return 1
-    try:
-        blocks = simulate("benches/model_blocks.sp", tag="model_blocks")
-        noise = {code: simulate("benches/model_noise.sp", {"code": code}, tag=f"model_noise_{code}")
-                 for code in NOISE_CODES}
-        bias = simulate("benches/model_bias.sp", tag="model_bias")
-        params, checks = block_parameters(blocks, bias, noise, temp_c)
-        workdir.mkdir(parents=True, exist_ok=True)
-        (workdir / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-        model = Lesam(check_parameters(params))
+        model, checks = corner_model(workdir, corner_temp())
         gain_transistor = transistor_gain()
     except (AgingError, BenchError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -4,7 +4,7 @@ lesam stress: supply current and sense bias in stress mode, then the logic's set
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice
 
-.param t_rst=0.5u t_en=40u t_trim=1 code_in=32 t_stress=20u t_clk=500n t_edge=2n
+.param t_rst=0.5u t_en=40u t_trim=1 code_in=32 t_stress=20u t_read=1 t_clk=500n t_edge=2n
 vsup vdd 0 {vdd}
 
 .control

@@ -5,7 +5,7 @@ lesam supply: reading at a 30 mV shift at one supply and code
 
 * the supply of this run, above the corner's own
 .param vdd=1.62
-.param t_rst=0.5u t_en=2u t_trim=1 code_in=0 t_stress=1 t_clk=500n t_edge=2n
+.param t_rst=0.5u t_en=2u t_trim=1 code_in=0 t_stress=1 t_read=1 t_clk=500n t_edge=2n
 vsup vdd 0 {vdd}
 
 .control

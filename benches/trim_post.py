@@ -12,6 +12,9 @@ SETTLED_WINDOW = 5e-6
 # the comparator kicks the inputs as its clock rises, so readings are taken this far ahead of the edge
 AHEAD = 100e-9
 LAG_WINDOW = 5e-6
+# a reading's segment lowers the null by 16 codes, and RANGE rises once the found code is 0, that is
+# once the null falls below code 1: 48 - 1 codes of the centred search
+READ_RANGE_CODES = 47
 
 
 class TrimError(Exception):
@@ -84,6 +87,7 @@ def trim_figures(waves):
         "code": final_code,
         "step_mv": 2e3 * step,
         "lag_max_mv": 1e3 * float(np.max(np.abs(lags))),
+        "read_range_mv": 1e3 * (2 * READ_RANGE_CODES * step - offset),
     }
     if figures["offset_before_mv"] is None:
         raise TrimError(f"first trial at code {trial_codes[0]}, xu {trial_xu[0]}, expected 32 with the centring unit")

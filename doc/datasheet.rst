@@ -13,6 +13,12 @@ offset between the two paths once, at production test, with a StrongARM
 comparator and a successive-approximation search. The code is stored
 outside the block and applied through pins at every later enable.
 
+The same search also gives a digital reading. On READ_START it runs again
+with a reading segment of 32 DAC units switched onto FIN_S, which lowers
+the reading by 16 steps, and DRIFT reports the applied code plus 16 less
+the found code. DRIFT is the shift in DAC steps, so a host without an ADC
+reads the aging as a number.
+
 Block diagram
 -------------
 
@@ -26,8 +32,9 @@ Block diagram
                                                                   │               │
                                     core: twin FVF ── OUT_T ─ R_T ─ FIN_T ─ lpf ─┴─► VREP
 
-    TRIM_START, STRESS_EN, CODE_IN, RST_N ─► ctrl ─► CODE to trimdac, CORE_EN to core,
-                                                     CODE_OUT and DONE to the pins
+    TRIM_START, READ_START, STRESS_EN, CODE_IN, RST_N ─► ctrl ─► CODE to trimdac, RD to readseg,
+                                                     CORE_EN to core, CODE_OUT, DONE,
+                                                     DRIFT, READ_DONE and RANGE to the pins
 
 .. list-table::
    :header-rows: 1
@@ -49,13 +56,16 @@ Block diagram
    * - ``lesam_trimdac``
      - 63 unit current sinks steered between FIN_S and FIN_T, and the
        centring unit used during the search
+   * - ``lesam_readseg``
+     - 32 DAC units steered to FIN_S during a reading and to VDD otherwise
    * - ``lesam_lpf``
      - third-order low-pass of res_high_po and MOS capacitors, corner near
        100 kHz, placed twice
    * - ``lesam_strongarm``
      - comparator of VOUT and VREP, clocked only during the search
    * - ``lesam_ctrl``
-     - settle counter, SAR search and code multiplexer (SystemVerilog)
+     - settle counter, SAR search for trims and readings, DRIFT and code
+       multiplexer (SystemVerilog)
 
 Pins
 ----
@@ -88,6 +98,11 @@ Pins
      - input
      - CMOS
      - a rising edge while EN is high starts the trim search
+   * - READ_START
+     - input
+     - CMOS
+     - a rising edge while EN is high starts a digital reading; held until
+       CORE_EN like TRIM_START
    * - STRESS_EN
      - input
      - CMOS
@@ -101,11 +116,25 @@ Pins
    * - CODE_OUT[5:0]
      - output
      - CMOS, 0.5 pF
-     - code found by the last search, valid until EN falls
+     - code found by the last trim, valid until EN falls
    * - DONE
      - output
      - CMOS, 0.5 pF
-     - search finished
+     - trim finished
+   * - DRIFT[6:0]
+     - output
+     - CMOS, 0.5 pF
+     - code applied when READ_START rose, plus 16, less the found code of
+       the reading, in two's complement; one LSB is one DAC step; valid with
+       READ_DONE until EN falls
+   * - READ_DONE
+     - output
+     - CMOS, 0.5 pF
+     - reading finished
+   * - RANGE
+     - output
+     - CMOS, 0.5 pF
+     - the reading ended at code 0 or 63, or DRIFT was clipped to -64 or 63
    * - VOUT
      - analog output
      - 0.8 to 1.05 V, 1 pF
@@ -157,6 +186,13 @@ Operation
      - on a TRIM_START edge the search tests one bit every 16 us and raises
        DONE after six steps; a TRIM_START edge before CORE_EN is held until
        CORE_EN
+   * - reading
+     - 1
+     - x
+     - on a READ_START edge the same search runs with the reading segment
+       on and raises READ_DONE after six steps; the code applied at the
+       edge is applied again at the end, and DONE and CODE_OUT keep the
+       last trim's values
 
 The block is used in this order:
 
@@ -171,9 +207,41 @@ The block is used in this order:
    after EN. The found code of a search stays applied until EN falls.
 5. Stress between bursts: EN low, STRESS_EN high.
 
-A held TRIM_START is no edge: an enable with TRIM_START already high starts
-no search. EN low clears the search and the settle counter at once, even
-with the clock stopped.
+A held TRIM_START or READ_START is no edge: an enable with either already
+high starts no search. EN low clears the search, DRIFT, READ_DONE, RANGE
+and the settle counter at once, even with the clock stopped.
+
+A trim and a reading never overlap. The logic resolves their edges as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Event
+     - Result
+   * - before CORE_EN
+     - TRIM_START or READ_START edge
+     - held, and started on the cycle after CORE_EN
+   * - before CORE_EN, or idle
+     - both edges pending or in one cycle
+     - the trim runs and the reading is dropped
+   * - trim or reading running
+     - either edge
+     - ignored, not queued
+   * - reading starts
+     - launch
+     - READ_DONE, DRIFT and RANGE cleared; DONE and CODE_OUT unchanged
+   * - reading ends
+     - sixth step
+     - READ_DONE set, DRIFT and RANGE held until the next reading or EN
+       low; the code on the DAC returns to CODE_IN or to the trim's code
+   * - EN falls
+     - any state
+     - every output cleared, the DAC takes CODE_IN
+
+DRIFT is taken against the code applied at the READ_START edge. If CODE_IN
+changes during a reading, the DAC takes the new CODE_IN at its end.
 
 Conditions
 ----------

@@ -149,6 +149,36 @@ def plot_gain(run, path, sweep_path=Path("doc/lesam_gain_sweep.csv")):
     save(figure, path)
 
 
+# digital reading against shift
+
+def plot_drift(run, path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model.lesam_model import Lesam, ModelError, load_parameters
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    shift = np.linspace(0, 60, 241)
+    for corner in CORNERS:
+        folder = run / "spec" / "digital" / corner
+        digital = log_figures(folder / "command.log")
+        try:
+            model = Lesam(load_parameters(folder / "model_params.json"))
+        except ModelError as error:
+            raise PlotError(f"{corner}: {error}")
+        stored = model.trim(model.offset_mv)
+        drift = [model.read(value, stored)[0] for value in shift]
+        axes.step(shift, drift, where="post", color=COLORS[corner], linewidth=1,
+                  label=f"{corner}, model, step {model.step_mv:.3f} mV")
+        try:
+            points = [digital["drift_zero"], digital["drift_30mv"]]
+        except KeyError as missing:
+            raise PlotError(f"{corner}: no figure {missing}")
+        axes.plot([0, 30], points, "o", color=COLORS[corner], markersize=5, label=f"{corner}, transistors")
+    axes.set_xlabel("threshold shift of the sense device (mV)")
+    axes.set_ylabel("DRIFT (codes)")
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="run folder, for example build/signoff/lesam")
@@ -159,6 +189,7 @@ def main(argv=None):
         plot_offset(values, args.out / "lesam_offset.png")
         plot_enable(args.run, args.out / "lesam_enable.png")
         plot_gain(args.run, args.out / "lesam_gain.png")
+        plot_drift(args.run, args.out / "lesam_drift.png")
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 reading = gain * shift + offset - correction(code)
 correction(code) = (31.5 - code) * step - inl(code), plus the centring unit (half a step) in a search
+drift = stored code + 16 - found code of a reading, whose segment lowers the reading by 16 steps
 ripple = ripple at the low-pass input * low-pass attenuation at 2 MHz
 noise = .noise of the extractors, DAC and filters, with the reference current's noise in quadrature
 """
@@ -14,6 +15,8 @@ CODES = 64
 MID_CODE = (CODES - 1) / 2
 NOISE_CODES = (0, 32, 63)
 SEARCH_BITS = 6
+READ_SEGMENT_CODES = 16
+DRIFT_BITS = 7
 
 SCALARS = {
     "core_slope": "d(OUT_S - OUT_T)/d(shift) of the core on its fixture, 0 to 30 mV",
@@ -124,15 +127,27 @@ class Lesam:
         return self.correction_mv(0) - self.correction_mv(CODES - 1)
 
     def trim(self, offset_mv, comparator_offset_mv=0.0):
+        return self.search(0.0, offset_mv, comparator_offset_mv)
+
+    def search(self, shift_mv, offset_mv=None, comparator_offset_mv=0.0, segment=False):
         """Successive approximation as the logic runs it: the trial bit is cleared when VOUT is above VREP."""
+        lowered = READ_SEGMENT_CODES * self.step_mv if segment else 0.0
         code = 1 << (SEARCH_BITS - 1)
         for bit in range(SEARCH_BITS - 1, -1, -1):
-            seen = self.reading_mv(0.0, code, offset_mv, centring=True) + comparator_offset_mv
+            seen = self.reading_mv(shift_mv, code, offset_mv, centring=True) - lowered + comparator_offset_mv
             if seen > 0:
                 code &= ~(1 << bit)
             if bit > 0:
                 code |= 1 << (bit - 1)
         return code
+
+    def read(self, shift_mv, stored_code, offset_mv=None, comparator_offset_mv=0.0):
+        """DRIFT and RANGE of a reading taken against the stored code."""
+        found = self.search(shift_mv, offset_mv, comparator_offset_mv, segment=True)
+        drift = stored_code + READ_SEGMENT_CODES - found
+        low, high = -(1 << (DRIFT_BITS - 1)), (1 << (DRIFT_BITS - 1)) - 1
+        clipped = min(max(drift, low), high)
+        return clipped, found in (0, CODES - 1) or clipped != drift
 
     def ripple_mv(self):
         return self.params["ripple_in_mv"] * 10 ** (-self.params["lpf_att_2mhz_db"] / 20)
