@@ -13,7 +13,7 @@ CROSSING_BENCHES := blk_nonoverlap blk_bias blk_core blk_trimdac blk_lpf blk_str
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists ctrl logic main test clean crossings heldcode gain-sweep core-only
+.PHONY: all setup netlists ctrl logic main test clean crossings heldcode gain-sweep core-only step-before weights
 
 all: netlists ctrl
 
@@ -105,6 +105,24 @@ CORE_ONLY_BENCHES := function gain supply trim ripple enable current stress mode
 core-only: all
 	awk 'BEGIN { RS = ""; ORS = "\n\n" } !/\[\[cell\]\]\nname = "lesam_(trimdac|lpf|strongarm)"/' signoff/lesam.toml > build/core_only.toml
 	signoff sim build/core_only.toml $(CORE_ONLY_BENCHES) --corner tt --samples 5 -j $(JOBS) --out build/core_only
+
+# the step's weights from the kit's pnp and nfet data at the three corners: the R3 segment count
+# that makes the step equal at 0 and 70 C
+weights: all
+	signoff sim benches/crossings.toml weights --corner tt,slow,fast -j 3 --out build/weights
+
+# the DAC step over temperature of the bias at commit STEP_BEFORE, whose step is PTAT, for the
+# datasheet's plot of the step before and after the weighted reference; built in a worktree
+STEP_BEFORE ?= a288a3f
+
+step-before:
+	rm -rf build/step_before build/step_before_run
+	git worktree prune
+	git worktree add --detach build/step_before $(STEP_BEFORE)
+	$(MAKE) -C build/step_before netlists merged
+	cd build/step_before && signoff sim signoff/lesam.toml step --corner tt,slow,fast -j 3 --out ../step_before_run
+	$(PYTHON) benches/step_record.py build/step_before_run doc/lesam_step_before.csv "commit $(STEP_BEFORE)"
+	git worktree remove --force build/step_before
 
 # zero reading with a code trimmed at 27 C and held at 0 and 70 C
 heldcode: all

@@ -62,11 +62,21 @@ chpt hpt hpt2 1k
 rhpt hpt2 0 1
 gcant out_t xcore.foot_t hpt2 0 0
 
+* the bias with its sc resistor as a plain 10.6 Mohm (47 fF at 2 MHz) and the DB line's loads;
+* ivr injects at VR, and cvbcg holds CG at ac ground for the open-loop run only
+vvben vben 0 {vdd}
+rvbsc vba vbb 10.6meg
+xvb vdd 0 vben vba vbb vbnb vbpb vbdb lesam_bias
+vvbdb vbdbd 0 1.0
+xvbdb vbdbd vbdb 0 0 sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=96 m=96
+ivr 0 xvb.vr dc 0 ac 0
+cvbcg xvb.cg vdd 1e-18
+
 .control
 * fixture sets: the bias's typical currents at tt, then DB raised so that M3 carries about
 * 200 nA at the code ends (197 nA at slow), below the least that the currents of 20 mismatch
 * samples of blk_bias give at any corner (about 240 nA)
-save xcore.y_s xcore.foot_s xcore.y_t xcore.foot_t v(vdd)
+save xcore.y_s xcore.foot_s xcore.y_t xcore.foot_t v(vdd) xvb.vr
 op
 let supply = v(vdd)
 set first = $curplot
@@ -83,6 +93,8 @@ let gms = 0
 let gmt = 0
 let vgs_s = 0
 let vgs_t = 0
+let pm_vbe = -999
+let fc_vbe = -1
 
 let fixture = 0
 while fixture < 2
@@ -164,6 +176,31 @@ while fixture < 2
   let fixture = fixture + 1
 end
 
+* VBE loop of the bias, Blackman's return ratio at VR: closed and with CG at ac ground. The pnp
+* feed from CG closes a second, positive loop through VE that a short at VR leaves running, so
+* the figure is wrong at low frequency (about 28 dB) but within a few per cent near the crossover
+alter @iinjs[acmag] = 0
+alter @iinjt[acmag] = 0
+alter @ivr[acmag] = 1
+ac dec 40 10 100meg
+let zc = v(xvb.vr)
+set closed = $curplot
+alter cvbcg c = 1
+ac dec 40 10 100meg
+let ret = v(xvb.vr) / {$closed}.zc - 1
+let ret_db = db(ret)
+let ret_phase = 180 / pi * cph(ret)
+let fvb = -1
+meas ac fvb when ret_db=0 fall=1
+let pmvb = -999
+if fvb > 0
+  meas ac lagvb find ret_phase at=fvb
+  let pmvb = 180 + lagvb
+end
+let {$store}.pm_vbe = pmvb
+let {$store}.fc_vbe = fvb
+setplot $store
+
 let pm_sense_code0_deg = margin[0]
 let pm_twin_code0_deg = margin[1]
 let pm_sense_code32_deg = margin[2]
@@ -174,7 +211,13 @@ let fc_min_mhz = vecmin(crossing) / 1e6
 let fc_max_mhz = vecmax(crossing) / 1e6
 let pm_low_m3_code0_deg = vecmin(margin[6,7])
 let pm_low_m3_code63_deg = vecmin(margin[10,11])
+let pm_vbe_loop_deg = pm_vbe
+let fc_vbe_loop_khz = fc_vbe / 1e3
 let phase_margin_deg = vecmin(margin)
+if pm_vbe < phase_margin_deg
+  let phase_margin_deg = pm_vbe
+end
+print pm_vbe_loop_deg fc_vbe_loop_khz
 print pm_sense_code0_deg pm_twin_code0_deg pm_sense_code32_deg pm_twin_code32_deg pm_sense_code63_deg pm_twin_code63_deg
 print pm_low_m3_code0_deg pm_low_m3_code63_deg
 print fc_min_mhz fc_max_mhz phase_margin_deg

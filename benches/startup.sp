@@ -18,7 +18,8 @@ rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 {ten} 0 {ten+tenr} {vdd} {tlow} {vdd} {tlow+3n} 0 {thigh} 0 {thigh+3n} {vdd})
 ren en_src en 1k
 
-* case d only: kit switches hold both loops at zero current with EN high until 5 us
+* case d only: kit switches hold the three loops (sc, resistor and VBE) at zero current with EN
+* high until 5 us
 vhold hold 0 pwl(0 {hold*vdd} 5u {hold*vdd} 5.003u 0)
 vholdb holdb 0 pwl(0 {vdd*(1-hold)} 5u {vdd*(1-hold)} 5.003u {vdd})
 xhpg xdut.pg holdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -26,6 +27,8 @@ xha a hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.
 xhb b hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhrp xdut.rp holdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhrg xdut.rg hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhcg xdut.cg holdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhvr xdut.vr hold 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xno vdd 0 clk en p1 p1b p2 p2b lesam_nonoverlap
 xsc a b p1 p2 0 lesam_screq
@@ -46,9 +49,10 @@ xnbl1 nbd nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps
 * PB: sixteen core sources, drains near OUT
 xpbl0 pbd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=16 m=16
 
-* DB: 63 DAC units and the centring unit, drains near FIN
+* DB: 63 DAC units, the centring unit and the 32 units of the reading segment, drains near FIN
 xdbl0 dbd db 0 0 sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=63 m=63
 xdbl63 dbm db 0 0 sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdbread dbd db 0 0 sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=32 m=32
 
 .save i(vmnb) i(vmdb)
 

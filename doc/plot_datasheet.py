@@ -179,6 +179,47 @@ def plot_drift(run, path):
     save(figure, path)
 
 
+# DAC step over temperature, PTAT bias before and weighted bias after
+
+def read_steps(path):
+    """Step by corner and temperature from the CSV record of `make step-before`."""
+    if not path.is_file():
+        raise PlotError(f"no {path} (make step-before)")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    table = {}
+    for entry in csv.DictReader(lines):
+        try:
+            table.setdefault(entry["corner"], {})[int(entry["temp_c"])] = float(entry["step_mv"])
+        except (KeyError, TypeError, ValueError):
+            raise PlotError(f"{path}: unreadable line {entry}")
+    for corner in CORNERS:
+        if sorted(table.get(corner, {})) != list(TEMPS):
+            raise PlotError(f"{path}: {corner} lacks a temperature")
+    return table
+
+
+TEMPS = (0, 27, 70)
+
+
+def plot_step(run, path, before_path=Path("doc/lesam_step_before.csv")):
+    before = read_steps(before_path)
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        after = log_figures(run / "spec" / "step" / corner / "run.log")
+        try:
+            values = [after[f"step_{temp}c_mv"] for temp in TEMPS]
+        except KeyError as missing:
+            raise PlotError(f"{corner}: no figure {missing}")
+        axes.plot(TEMPS, [before[corner][temp] for temp in TEMPS], "o--", color=COLORS[corner],
+                  linewidth=1, markersize=4, label=f"{corner}, PTAT step (before)")
+        axes.plot(TEMPS, values, "o-", color=COLORS[corner], linewidth=1.5, markersize=5,
+                  label=f"{corner}, weighted step")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("DAC step (mV)")
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="run folder, for example build/signoff/lesam")
@@ -190,6 +231,7 @@ def main(argv=None):
         plot_enable(args.run, args.out / "lesam_enable.png")
         plot_gain(args.run, args.out / "lesam_gain.png")
         plot_drift(args.run, args.out / "lesam_drift.png")
+        plot_step(args.run, args.out / "lesam_step.png")
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -30,9 +30,13 @@ xpbl0 pbm pb vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 
 xdbl0 dbm db 0 0 sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * core and dac, released after the settling window at code 0, then code 63 from 64 us; each
-* side's trim resistor as lesam_lpf draws it, without the ladder, so the shunts settle in 3 us
+* side's trim resistor as lesam_lpf draws it, without the ladder, so the shunts settle in 3 us;
+* the reading segment on throughout, so code 0 loads FIN_S with 95 units, a reading's worst
 xcore vdd_core 0 nb pb core_en sense_on out_s out_t lesam_core
 xdac vdd_core 0 db c0 c1 c2 c3 c4 c5 xu fin_s fin_t lesam_trimdac
+vrd rd_src 0 {vdd}
+rrd rd_src rd 1k
+xseg vdd_core 0 db rd fin_s lesam_readseg
 vcode code_src 0 pwl(0 0 64u 0 64.003u {vdd})
 rc0 code_src c0 1k
 rc1 code_src c1 1k
@@ -74,7 +78,8 @@ echo "bias_burst_ua = $&bias_burst_ua"
 echo "bias_disabled_na = $&bias_off_na"
 echo "nonoverlap_ua = $&clkgen_ua"
 
-* shunt current at each side's loaded code end: all 63 units on FIN_S at code 0, on FIN_T at 63
+* shunt current at each side's loaded code end: 63 units and the segment's 32 on FIN_S at code 0,
+* 63 on FIN_T at 63
 meas tran m3s_avg avg @$PROBE_M3_S[id] from=63u to=64u
 meas tran m3t_avg avg @$PROBE_M3_T[id] from=67u to=68u
 let m3_code0_na = m3s_avg * 1e9

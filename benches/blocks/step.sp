@@ -53,6 +53,40 @@ set own = "$&own"
 let step = 2e3 * abs(out_s - out_t) / 63
 set step_own = "$&step"
 echo "step_mv = $&step"
+* saturation margin, vds less vdsat, of the VBE loop's devices at the corner's own temperature,
+* from their values at the run's last point; the upper halves of the L=40 stacks on CG (MEA,
+* MV1A, MV2A) sit in triode by design
+let headroom = 10
+let margin = abs(@m.xbias.xmeb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmeb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmep.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmep.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmfs1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmfs1.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmfs2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmfs2.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmk1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmk1.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmk2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmk2.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmv1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmv1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmv2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmv2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let margin = abs(@m.xbias.xmdb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmdb.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom = headroom - (headroom - margin) * (margin lt headroom)
+let headroom_mv = 1e3 * headroom
+echo "headroom_mv = $&headroom_mv"
 
 * the other two of 0, 27 and 70 C
 set step_cold = "$step_own"
