@@ -267,7 +267,9 @@ threshold-referenced term whose process spread would return part of the
 corner dependence just removed, while the PTAT step sits inside the 1.0 to
 1.5 mV of ``dac_step`` at both slow (0 C) and fast (70 C). A held code still
 drifts by about 0.13 of its correction between 27 and 70 C, and the stretch
-row ``step_drift`` (5%) stays unmet.
+row ``step_drift`` (5%) stays unmet. That held until the digital reading
+made the step its gain; the weighted reference of the next section
+replaced it.
 
 Start-up bench blind to a dead bias
 -----------------------------------
@@ -939,3 +941,98 @@ deck, where 43% of the CPU goes, moves the simulated reference current
 (``chgtol``, ``xtrtol``) or stops the logic (slower pin edges), so none was
 taken. Reaching 400 needs fewer trim searches a run or a shorter search,
 and the row's 20 samples and the 16 us step are fixed.
+
+Weighted DAC reference
+----------------------
+
+The DB diode (fifteen DAC units) is now fed by two currents: the resistor
+loop's n UT ln 8 / R2, PTAT, and half of VBE / R3, CTAT, where VBE is that of
+a substrate pnp (pnp_05v5_W3p40L3p40) at about 130 nA and R3 is 72 segments
+drawn as R2 and R_T. The step is then 2 I R2 / 225 + VBE / 1080, a ratio of
+like resistors times a weighted sum of two voltages, so the res_high_po
+corner still drops out. An amplifier forces VBE onto R3: a pfet_01v8_lvt
+pair in weak inversion on a 28 nA tail, folded into nfet sinks with
+cascodes on NC, and an output mirror driving CG, on which the pnp's feed, the
+two R3 stacks and the DB copy sit (each stack two W/L 4/20 in series). One
+PG unit lifts VE above VR while CG is off, so the loop cannot rest at zero,
+and a kick device pulls CG down with the resistor loop's kick.
+
+The weights were worked from the kit's devices before the bias was sized
+(``make weights``, benches/blocks/weights.sp: the pnp at 130 nA and the
+1:8 pair in the resistor loop with an ideal mirror): VBE is 0.626 V with
+-2.11 mV/K and I R2 is 74.8 mV at tt, and the R3 segment count that makes
+the step equal at 0 and 70 C is 73.8 at tt, 73.4 at slow and 74.2 at fast.
+With 72 drawn that fixture gives 1.246, 1.245 and 1.243 mV at 0, 27 and
+70 C at tt. On the sized bias the ``step`` bench (schematic bias, extracted
+DAC, runs of commit e3928e6) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C (mV)
+     - 27 C (mV)
+     - 70 C (mV)
+     - ``step_drift`` (%)
+     - before (%)
+   * - tt
+     - 1.2586
+     - 1.2529
+     - 1.2421
+     - 0.86
+     - 12.7
+   * - slow
+     - 1.2513
+     - 1.2482
+     - 1.2409
+     - 0.59
+     - 12.3 to 13.0 over the corners
+   * - fast
+     - 1.2609
+     - 1.2543
+     - 1.2393
+     - 1.20
+     -
+
+The nominal step is 1.24 to 1.25 mV at every corner, inside the aim of
+1.25 mV within 5%. The VBE loop's return ratio at VR has 75.5 to 78.8
+degrees of margin at 61 to 94 kHz (``stability``), the start-up case that
+holds all three loops at zero until 5 us settles 17.9 us after the release at tt and
+24.9 us at slow (``startup``), and the least saturation margin of the new
+devices is 256 mV at slow, the tail (own row ``vbe_headroom``, at least
+100 mV, from the ``step`` bench; the upper halves of the L=40 stacks on CG
+are in triode by design and are not counted). The bias's burst current
+rose from about 1.3 to 2.1 uA (``blk_bias`` at slow).
+
+Repeated instance names in the bias
+-----------------------------------
+
+The amplifier's fold sinks were first named MS1 and MS2, the names of two
+start-up devices of the same schematic. xschem netlisted both pairs and
+ngspice said nothing; the ``step`` and ``stability`` figures at slow came
+out the same after the renaming, but a probe such as a saturation margin
+read by name reached only one device of each pair. They are MFS1 and MFS2
+now, and tests/test_netlists.py fails on any instance name met twice in one
+subcircuit of a built netlist.
+
+Reading segment in the shunt budget
+-----------------------------------
+
+During a reading the segment sinks 32 more units from FIN_S, so at code 0
+the sense side's M3 carries I_P less I_B less 95 units. ``blk_bias`` now has
+the segment switched on throughout, so its code-0 figure is a reading's
+worst: over 20 samples at slow the lowest M3 current is 941 nA (run at
+commit e3928e6), against 1327 nA without the segment and on the earlier
+bias, and the row ``shunt_current`` asks 200 nA. The latest bias line then
+settles at 37.47 us (``bias_settle``, 40 us), later than the 33.5 us before,
+from the VBE loop's slower start.
+
+A control-language trap with device names
+-----------------------------------------
+
+In a ``foreach`` loop, ``@m.xbias.$dev[vds]`` reads ``$dev[vds]`` as an
+element of a list variable, and a device parameter read by ``let`` after a
+transient is the device's present value, a scalar, not a saved vector. The
+saturation margins in the ``step`` deck are therefore written out a device a
+line, read once the transient has ended.
+

@@ -437,6 +437,171 @@ the README.
        name it.
      - The README's results.
 
+Review of the digital readout and the weighted reference
+--------------------------------------------------------
+
+The plan's design review gave five findings on the section "Beyond the
+specification" (R20 to R24). R21 is G5 above. The covering runs are those
+of commit e3928e6 and later named in the design notes, and the clean-clone
+run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A site mux in the DAC current's path moves the reading by about 2 mV
+       over supply in the multi-site monitor.
+     - serious
+     - Not built: the multi-site monitor is not designed yet.
+     - Listed in ``signoff/pending``.
+   * - R22
+     - The null code is 31.5 less the offset in steps and only the codes
+       below it are left for drift: an 8.4 mV offset with a 1.08 mV step
+       leaves about 27 mV, and a clipped reading is not flagged.
+     - serious
+     - ``lesam_readseg``: 32 DAC units on DB switched onto FIN_S by RD
+       during a reading, which lowers the reading by 16 steps; DRIFT is the
+       applied code plus 16 less the found code, and RANGE flags a found
+       code of 0 or 63 or a saturated DRIFT.
+     - Own rows ``digital_range`` (at least 40 mV from each sample's stored
+       code, 20 samples at each corner, ``trim``), ``digital_30mv``,
+       ``digital_30mv_in_range``; the logic bench's cases at both ends of
+       the range; ``shunt_current`` with the segment on.
+   * - R23
+     - A reading whose found code stayed on CODE_OUT with DONE would let
+       production test overwrite the stored code.
+     - serious
+     - The logic keeps the code applied when READ_START rose, applies it
+       again when the reading ends, and reports a reading on DRIFT and
+       READ_DONE only; DONE and CODE_OUT report trims.
+     - The logic bench (every mode change, the stored code and DONE and
+       CODE_OUT checked after each reading); own row ``read_keeps_code``
+       (analog reading after a digital reading in the same burst, 0.001 mV
+       at tt); planted fault ``drift_sign``.
+   * - R24
+     - A VBE copied onto its resistor by a gate-coupled nfet leaves about
+       50 mV of margin at 1.62 V and 0 C.
+     - serious
+     - An amplifier with a pfet_01v8_lvt input pair forces VBE onto R3 and
+       drives the gates of pfet stacks (design notes, "Weighted DAC
+       reference").
+     - Own row ``vbe_headroom`` (least saturation margin of the new devices,
+       256 mV at slow, ``step``); ``stability`` (VBE loop's margin in
+       ``fvf_phase_margin``); ``startup`` case d with the three loops at
+       zero.
+
+Review of the weighted reference before it was built
+----------------------------------------------------
+
+A review that started from the specification and the changed plan alone
+read the plan for the weighted reference before the bias was changed, and
+ran small decks on the kit's devices. Those decks ran in a scratch folder on a
+machine that was shut down before they were kept, so the figures in the
+second column are as the review reported them and are not reproduced here;
+the covering runs in the last column are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - A one-stage amplifier with a pfet_01v8_lvt input pair cannot drive
+       the gate of a pfet pass device over the corners; the review proposed
+       an nfet_01v8_lvt pair with a pfet_01v8_lvt mirror, which holds R3
+       within 0.6 mV of VEB with at least 0.16 V of margin.
+     - serious
+     - The pair is folded into nfet sinks with cascodes on NC, and a pfet
+       output mirror drives CG, the gate of every pfet stack of the VBE
+       loop.
+     - ``vbe_headroom`` (256 mV at slow); ``step``.
+   * - R26
+     - The new current settled in 80 to 110 us from enable in the review's
+       deck, past the 40 us count; the review proposed a preset of the pass
+       gate and more tail current.
+     - serious
+     - A kick device pulls CG down with the resistor loop's kick, and one
+       PG unit lifts VE above VR while CG is off.
+     - ``bias_settle`` over 20 samples (37.47 us worst at slow);
+       ``startup``.
+   * - R27
+     - The VBE loop's phase margin was 15 to 42 degrees in the review's
+       deck; the review proposed Miller compensation with a nulling
+       resistor and R3 modelled as its segments in the stability bench.
+     - serious
+     - The dominant pole is set on CG by the gates of the R3 stacks, and a
+       28 nA tail keeps the crossover below the VR pole; the stability
+       bench models R3 as its 72 drawn segments.
+     - ``stability``: return ratio at VR, 75.5 to 78.8 degrees at 61 to
+       94 kHz.
+   * - R28
+     - Both loops can rest at zero current; the review advised against
+       loading PB with switched capacitors and proposed a start-up detector
+       watching the CTAT branch.
+     - minor
+     - VE is lifted above VR by one PG unit while CG is off; the start-up
+       bench holds the sc, resistor and VBE loops at zero until 5 us.
+     - ``startup`` case d (17.9 us after the release at tt, 24.9 us at
+       slow).
+   * - R29
+     - The weight mirrors' mismatch gives about 6% sigma of the step; the
+       review proposed common-centroid units of at least 32 um2 and
+       ``step_drift`` over samples.
+     - minor
+     - Every stack of the VBE loop is two W/L 4/20 devices in series.
+     - ``dac_step`` over 20 samples at each corner (``trim``).
+       ``step_drift`` is run at the nominal device only, not over samples.
+   * - R30
+     - The PTAT term is 1.343 UT ln 8, not the plan's n = 1.6, and falls
+       2.1% over 0 to 70 C, so weights from the plan's n are wrong; the
+       review proposed setting them from simulation.
+     - minor
+     - The weights come from the kit's pnp and the 1:8 pair with the body
+       effect of its source (``make weights``): 73.4 to 74.2 segments of
+       R3 make the step equal at 0 and 70 C; 72 are drawn.
+     - ``make weights``; ``step`` (0.59 to 1.20% at the three corners).
+   * - R31
+     - At 40 nA, R3 needs 16.4 MOhm, about 490 segments; the review
+       proposed running the CTAT branch near 100 nA.
+     - minor
+     - R3 carries about 270 nA (two stacks), 72 segments.
+     - The schematic; ``step``.
+   * - R32
+     - The reading segment's window, the DRIFT correction and the centring
+       unit's part in a reading must agree, or DRIFT is wrong near the ends
+       of the stored-code range; the review asked for a reading bench at
+       stored codes near 18 and 45.
+     - serious
+     - The segment is 16 steps and the centring unit is applied in a
+       reading as in a trim, so DRIFT is the applied code plus 16 less the
+       found code.
+     - The logic bench (codes at both ends) and the model's tests. The
+       transistor readings at stored codes near 18 and 45 were not run;
+       the transistor readings run at the stored codes that the trims
+       found.
+   * - R33
+     - Note: VBE spreads plus or minus 0.9% over corners with a curvature
+       of 0.022%, and a stand-in weighted step stayed within plus or minus
+       1.06% over corners and drifted +0.51%, inside the budgets.
+     - note
+     - None needed.
+     - ``step``: 1.239 to 1.261 mV over the corners and temperatures.
+   * - R34
+     - Note: 5 mV of amplifier offset moves the step by about +0.37%.
+     - note
+     - The input pair is W/L 4/4 in weak inversion.
+     - ``dac_step`` over 20 samples (mismatch of every device).
+
 Crossings
 ---------
 
