@@ -355,10 +355,17 @@ model with its parameters from the ``model`` bench at that corner.
      - schematic, ``step``
    * - Zero drift from 0 to 70 C with the 27 C code held, 3.3 mV offset sigma
      -
-     - 0.42 (sigma at 70 C)
-     - 1.61
+     - 0.029 (sigma at 70 C)
+     - 0.102
      - mV
-     - model, ``make model-records``
+     - model, ``make model-records`` at 937e4e3
+   * - DRIFT of a 30 mV shift from 0 to 70 C with the 27 C code held, change
+       against 27 C, 3.3 mV offset sigma
+     -
+     - 0 to 1
+     - 1
+     - codes
+     - model, ``make model-records`` at 937e4e3
    * - Output ripple, peak to peak
      - 0.005
      - 0.008
@@ -467,6 +474,21 @@ Curves
    extracted core). Both outputs sit at VDD in stress mode and come down
    once CORE_EN releases the core, 40 us after EN. The shaded band is the
    reading, 90 to 100 us after EN.
+
+.. figure:: lesam_drift.png
+
+   DRIFT of the digital reading against the threshold shift of the sense
+   device, code trimmed and held at the same corner: lines from the model
+   with the step of the real bias at each corner (``model`` bench), dots
+   from the transistors at 0 and 30 mV (``digital`` bench, four blocks
+   extracted).
+
+.. figure:: lesam_step.png
+
+   DAC step at 0, 27 and 70 C at the three corners, schematic bias and
+   extracted DAC: dashed, the PTAT step before the weighted reference
+   (commit a288a3f, ``make step-before``); solid, the weighted step
+   (``step`` bench).
 
 .. figure:: model_nbti.png
 

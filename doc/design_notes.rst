@@ -1036,3 +1036,32 @@ transient is the device's present value, a scalar, not a saved vector. The
 saturation margins in the ``step`` deck are therefore written out a device a
 line, read once the transient has ended.
 
+
+Gate-level logic doubled by the reading mode
+--------------------------------------------
+
+The reading mode took the logic from about 1400 to 2896 kit transistors (254
+cells, 52 of them flip-flops), and the ``current`` bench at tt ran 56 minutes
+(``signoff sim signoff/lesam.toml current --corner tt -j 1`` at commit
+937e4e3, beside five other runs on 8 cores), against 26 to 29 minutes before
+and its time-out of 60. ``rusage`` over the first 20 us of that deck gave
+8666 accepted and 2739 rejected time points and 537 of 695 s in device
+loading; the same deck with the bias of commit a288a3f (before the weighted
+reference) took 680 s with the same point counts, so the time follows the
+logic's transistor count and not the new bias. The ``stress`` bench took 34
+minutes at tt. Device bypass and a looser reltol, the levers that would cut
+it, move the measured current (see "Sign-off run time"), so neither was
+taken. The time-outs of ``current`` and ``stress`` are 90 minutes now, and
+the burst current at tt is 10.55 uA (8.48 uA before, the VBE loop's share of
+the bias and the larger logic).
+
+Bench lists without the reading segment
+---------------------------------------
+
+The ``heldcode`` and ``gain_sweep`` benches of ``benches/crossings.toml``
+listed the cells of the whole circuit as they were before the reading
+segment, so ``make heldcode`` and ``make gain-sweep`` would have found no
+``lesam_readseg`` in the netlist. Both lists name it now. ``make heldcode``
+then ran at commit 937e4e3 with the weighted reference (four samples at tt,
+codes 28 to 32): the largest change of the zero reading from 27 C was
+0.085 mV, at 70 C, against 0.54 mV with the PTAT step.

@@ -88,7 +88,9 @@ Findings
      - The model's held-code record (``make model-records``,
        ``doc/model_heldcode.csv``, described in ``doc/model.rst``): worst
        drift 0.99 mV at 0 C and 1.61 mV at 70 C over 2000 offsets of
-       3.3 mV sigma (model); ``make heldcode`` (transistors).
+       3.3 mV sigma with the PTAT step, 0.054 and 0.102 mV with the
+       weighted reference (model, ``make model-records`` at 937e4e3);
+       ``make heldcode`` (transistors, PTAT step).
    * - R10
      - d_cosim draws no supply current, so the burst current misses the
        logic.
@@ -228,7 +230,11 @@ named).
        step rises 12.3 to 12.9% from 27 to 70 C at every crossing
        (``step``), against about 20% before, and a held code moved the zero
        reading by up to 0.54 mV at 70 C over four samples (1.15 mV before).
-     - Stretch own row ``step_drift`` (5%, unmet); ``make heldcode``.
+       With the weighted reference of the digital readout the step moves
+       0.59 to 1.20% from 27 C at the corners and a held code moves the
+       zero reading by at most 0.085 mV (``make heldcode`` at 937e4e3).
+     - Stretch own row ``step_drift`` (5%, met since the weighted
+       reference); ``make heldcode``.
    * - F3
      - The bias settled its DB line in up to 45 us over 20 samples at tt,
        past the 40 us settle count, and the lowest-I0 sample never settled
@@ -758,13 +764,13 @@ Held code over temperature
 
 The code found by a trim at tt, 1.8 V and 27 C was held through CODE_IN and
 the zero reading taken again at 0 and 70 C (``make heldcode``, four mismatch
-samples, extracted core with the other blocks as schematics, on the bias
-with the resistor-referenced DAC current). The stored codes were 30 to 35,
-and the largest change came from the sample trimmed to code 35, the largest
-correction of the four. The step with the real bias is 1.114, 1.209 and
-1.362 mV at 0, 27 and 70 C (``step`` at tt). On the earlier bias, whose step
-rose 20% from 27 to 70 C, the largest change was 1.15 mV at 70 C over four
-samples trimmed to codes 27 to 34.
+samples, the four blocks extracted and the other blocks as schematics, run at
+commit 937e4e3 on the weighted reference). The stored codes were 28 to 32,
+and the largest change came from the sample trimmed to code 29. The step with
+the real bias is 1.2586, 1.2529 and 1.2421 mV at 0, 27 and 70 C (``step`` at
+tt). With the PTAT step of the resistor-referenced bias (1.114, 1.209 and
+1.362 mV) the largest change was 0.54 mV at 70 C over four samples trimmed to
+codes 30 to 35, and on the bias before it 1.15 mV.
 
 .. list-table::
    :header-rows: 1
@@ -774,13 +780,17 @@ samples trimmed to codes 27 to 34.
      - 27 C
      - 70 C
    * - Zero reading, range over the samples (mV)
-     - -0.54 to 0.52
-     - -0.55 to 0.41
-     - -0.56 to 0.59
+     - 0.48 to 0.84
+     - 0.52 to 0.84
+     - 0.60 to 0.87
    * - Largest change against 27 C over the samples, magnitude (mV)
-     - 0.32
+     - 0.049
      - 0
-     - 0.54
+     - 0.085
+
+The change is larger than the step's own share (2.5 steps of correction at
+code 29 give 0.027 mV at 70 C in the model), so part of it is the offset's
+own change with temperature, which the model holds flat.
 
 
 Headroom

@@ -235,11 +235,13 @@ kept.
 
 Zero drift with a held code. The offset is threshold mismatch and is held flat over
 temperature, while the correction of the stored code scales with the step. With the
-``step`` bench's 1.1152, 1.2095 and 1.3628 mV at 0, 27 and 70 C, code 35 (the
-largest correction of the four samples in the held-code table of
-``doc/design_review.rst``) changes the zero reading by 0.33 mV at 0 C and 0.54 mV
-at 70 C. The held-code runs (``make heldcode``, extracted core) gave at most 0.32
-and 0.54 mV.
+weighted reference the ``step`` bench gives 1.2586, 1.2529 and 1.2421 mV at 0, 27 and
+70 C at tt (``make model-records`` at commit 937e4e3), so code 41, the largest
+correction of the record below, changes the zero reading by 0.05 mV at 0 C and 0.10
+mV at 70 C. Before it the step was 1.1152, 1.2095 and 1.3628 mV (PTAT), code 35
+changed the zero reading by 0.33 mV at 0 C and 0.54 mV at 70 C, and the held-code
+runs on that bias (``make heldcode``, extracted core) gave at most 0.32 and 0.54 mV.
+``make heldcode`` has not been run on the weighted reference.
 
 Ripple. The model gives 0.0107 mV at VOUT, the ``ripple`` bench 0.0151 mV at tt
 (``signoff sim signoff/lesam.toml ripple --corner tt -j 1``, whole circuit with the
@@ -316,23 +318,40 @@ Held code over temperature
 
 ``model/heldcode_drift.py`` writes ``doc/model_heldcode.csv``: 2000 offsets drawn
 normal with the plan's 3.3 mV sigma (seed 1) are trimmed at 27 C and read with the
-stored code from 0 to 70 C. The step follows the ``step`` bench's three
-temperatures, linear between them. The stored codes span 21 to 41. The drift
+stored code from 0 to 70 C, as an analog zero reading and as a digital reading (DRIFT)
+with no shift and with a 30 mV shift. The step follows the ``step`` bench's three
+temperatures, linear between them. The stored codes span 22 to 41. The analog drift
 grows with the correction, so it is largest for the largest offsets, and the 27 C
-residual of up to 0.60 mV (half a step) comes on top of it.
+residual of up to 0.63 mV (half a step) comes on top of it. Figures from ``make
+model-records`` at commit 937e4e3 (weighted reference):
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature
-     - Drift, sigma
-     - Drift, worst
+     - Analog drift, sigma
+     - Analog drift, worst
+     - DRIFT at 30 mV
+     - DRIFT change against 27 C, worst
    * - 0 C
-     - 0.26 mV
-     - 0.99 mV
+     - 0.015 mV
+     - 0.054 mV
+     - 24 to 25
+     - 1 code
+   * - 27 C
+     - 0
+     - 0
+     - 24 to 25
+     - 0
    * - 70 C
-     - 0.42 mV
-     - 1.61 mV
+     - 0.029 mV
+     - 0.102 mV
+     - 24 to 25
+     - 1 code
+
+With the PTAT step before the weighted reference the same record gave a worst
+analog drift of 0.99 mV at 0 C and 1.61 mV at 70 C. A one-code change of DRIFT
+comes from the quantisation of two nearest-code searches, not from the step.
 
 What the model leaves out
 -------------------------
