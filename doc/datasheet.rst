@@ -278,8 +278,9 @@ with 1 pF each and the digital outputs with 0.5 pF each, and emulate aging
 by a threshold shift on the sense device. Rows with mismatch run 20 samples
 with fixed seeds at each corner. The core, the trim DAC, the low-pass and the
 comparator are simulated as extracted by Magic (capacitance only, the
-arrays' parallel units merged), the bias, the switched-capacitor resistor
-and the non-overlap generator as schematics with estimated wire loads, and the logic as RTL through d_cosim, except in the
+arrays' parallel units merged), the bias, the switched-capacitor resistor,
+the non-overlap generator and the reading segment as schematics with
+estimated wire loads, and the logic as RTL through d_cosim, except in the
 supply-current benches (``current`` and ``stress``), which run its gate
 netlist on the kit's standard cells. A reading is the mean of VOUT minus
 VREP from 90 to 100 us after EN.
@@ -290,7 +291,7 @@ Characteristics
 Typical values are those of the tt corner, minimum and maximum those over the
 three corners, and over the 20 mismatch samples at each where the row has
 them. Unless a row says otherwise, every figure comes from the sign-off run
-of ``signoff run signoff/lesam.toml`` named in the README's results (``.ci/run`` on a clean clone of commit 89fca1f).
+of ``signoff run signoff/lesam.toml`` named in the README's results (``.ci/run`` on a clean clone of commit fb16d3a).
 "Extracted" means the whole circuit with the four drawn blocks as extracted and
 the other blocks as schematics, "schematic" a block alone, "model" the Python
 model with its parameters from the ``model`` bench at that corner.
@@ -312,9 +313,9 @@ model with its parameters from the ``model`` bench at that corner.
      - mV
      - extracted, ``gain``
    * - Same after trim and a re-enable with the stored code
-     - 30.67
-     - 30.67
-     - 30.71
+     - 30.65
+     - 30.69
+     - 30.76
      - mV
      - extracted, ``function``
    * - Gain of the model against the transistors, difference
@@ -325,34 +326,40 @@ model with its parameters from the ``model`` bench at that corner.
      - model and extracted, ``model``
    * - Offset before trim, magnitude (20 samples a corner)
      -
-     - 2.65 (mean)
-     - 7.39
+     - 2.45 (mean)
+     - 5.15
      - mV
      - extracted, ``trim``
    * - Residual offset after trim at the same corner, magnitude
      -
-     - 0.57 (mean)
-     - 1.70
+     - 0.72 (mean)
+     - 1.53
      - mV
      - extracted, ``trim``
    * - Trim step, fitted from the search
-     - 1.08
-     - 1.21 (mean)
-     - 1.38
+     - 1.200
+     - 1.247 (mean)
+     - 1.287
      - mV
      - extracted, ``trim``
+   * - Trim step at 0, 27 and 70 C
+     - 1.239
+     - 1.253 (27 C)
+     - 1.261
+     - mV
+     - schematic bias and extracted DAC, ``step``
+   * - Trim step at 0 or 70 C against 27 C, largest change
+     - 0.59
+     - 0.86
+     - 1.20
+     - %
+     - schematic bias and extracted DAC, ``step``
    * - Trim span, code 0 to 63
-     - 69.5
-     - 75.8
-     - 85.2
+     - 77.3
+     - 78.5
+     - 78.7
      - mV
      - model, ``model``
-   * - Trim step at 70 C against 27 C, change (stretch row 5%, unmet)
-     - 12.3
-     - 12.7
-     - 13.0
-     - %
-     - schematic, ``step``
    * - Zero drift from 0 to 70 C with the 27 C code held, 3.3 mV offset sigma
      -
      - 0.029 (sigma at 70 C)
@@ -366,10 +373,64 @@ model with its parameters from the ``model`` bench at that corner.
      - 1
      - codes
      - model, ``make model-records`` at 937e4e3
+   * - DRIFT for a 30 mV shift, code trimmed at the same corner and held
+     - 24
+     - 24
+     - 25
+     - codes
+     - extracted, ``digital``
+   * - DRIFT with no shift, code held
+     - 0
+     - 0
+     - 0
+     - codes
+     - extracted, ``digital``
+   * - DRIFT of the model for a 30 mV shift, difference to the transistors
+     -
+     - 0
+     - 0
+     - codes
+     - model and extracted, ``digital``
+   * - DRIFT of a 30 mV shift at 0 and 70 C, code trimmed at 27 C, change
+     -
+     - 1
+     - 1
+     - codes
+     - extracted, ``digital_held`` (tt only)
+   * - Reading range, largest shift read without RANGE from the stored code, tt
+     - 53.7
+     - 58.4 (mean)
+     - 64.2
+     - mV
+     - extracted, ``trim`` (20 samples)
+   * - Reading range, slow
+     - 53.8
+     - 58.5 (mean)
+     - 64.4
+     - mV
+     - extracted, ``trim`` (20 samples)
+   * - Reading range, fast
+     - 52.7
+     - 57.5 (mean)
+     - 63.4
+     - mV
+     - extracted, ``trim`` (20 samples)
+   * - Digital reading time, search start (the later of CORE_EN and READ_START) to READ_DONE
+     -
+     - 96.13
+     - 96.13
+     - us
+     - extracted, ``digital``
+   * - Analog reading after a digital reading in the same burst, change
+     -
+     - 0.001
+     -
+     - mV
+     - extracted, ``digital`` (tt only)
    * - Output ripple, peak to peak
-     - 0.005
-     - 0.008
-     - 0.010
+     - 0.006
+     - 0.014
+     - 0.014
      - mV
      - extracted, ``ripple``
    * - Output noise of VOUT - VREP, 10 Hz to 100 kHz, codes 0 to 63
@@ -391,27 +452,27 @@ model with its parameters from the ``model`` bench at that corner.
      - us
      - extracted, ``trim``
    * - Output valid to within 1.25 mV after EN, stored code applied
-     - 49.36
-     - 49.50
-     - 49.50
+     - 49.03
+     - 49.28
+     - 49.39
      - us
      - extracted, ``enable``
    * - Reading change from 1.62 to 1.98 V at a 30 mV shift
-     - 0.02
-     - 0.06
-     - 0.31
+     - 0.01
+     - 0.05
+     - 0.33
      - mV
      - extracted, ``supply``
    * - Supply current during a burst, logic included
      -
-     - 8.48
+     - 10.55
      -
      - uA
      - extracted, ``current`` (logic as kit gates)
    * - Supply current in stress mode, EN low
-     - 35.3
-     - 60.7
-     - 558
+     - 36.5
+     - 61.9
+     - 565
      - nA
      - extracted, ``stress`` (logic as kit gates)
    * - Sense VSG below VDD under stress
@@ -421,7 +482,7 @@ model with its parameters from the ``model`` bench at that corner.
      - mV
      - extracted, ``stress``
    * - VOUT and VREP levels
-     - 0.811
+     - 0.815
      - 0.91 to 0.95
      - 1.017
      - V
@@ -433,21 +494,33 @@ model with its parameters from the ``model`` bench at that corner.
      - deg
      - extracted, ``stability``
    * - Reference start-up, NB and DAC unit within 5% of final
-     - 17.97
-     - 17.97
-     - 25.39
+     - 22.49
+     - 22.49
+     - 24.92
      - us
      - schematic, ``startup``
+   * - Latest bias line within 1% after EN, 20 samples a corner
+     -
+     - 32.9 (mean)
+     - 39.09
+     - us
+     - extracted core and DAC on the schematic bias, ``blk_bias``
+   * - Margin of the VBE loop's devices, vds less vdsat
+     - 226
+     - 391
+     -
+     - mV
+     - schematic, ``step``
    * - Comparator offset, sigma
      - 0.53
-     - 0.54
+     - 0.53
      - 0.54
      - mV
      - extracted comparator, ``blk_strongarm``
    * - Logic setup slack, hold slack at 2 MHz, 5% derate
-     - 0.124 (hold)
+     - 0.132 (hold)
      -
-     - 148.7 (setup)
+     - 148.8 (setup)
      - ns
      - routed logic, ``flow``
 

@@ -1065,3 +1065,63 @@ segment, so ``make heldcode`` and ``make gain-sweep`` would have found no
 then ran at commit 937e4e3 with the weighted reference (four samples at tt,
 codes 28 to 32): the largest change of the zero reading from 27 C was
 0.085 mV, at 70 C, against 0.54 mV with the PTAT step.
+
+CPU by bench with the digital reading
+-------------------------------------
+
+The clean-clone run of commit fb16d3a (``.ci/run``, empty HOME, 8 cores)
+took 149 minutes and 1069 CPU minutes of user time, against the budget of
+400 and 494 at 89fca1f. CPU by bench from the file times of each run folder
+(the ``.log.cmd`` and ``.log`` of each command, one ngspice thread a run),
+which add up to 1074 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - ``trim`` (20 samples at each corner)
+     - 60
+     - 400.7
+   * - ``stress`` and ``current`` (logic as kit gates)
+     - 3 and 1
+     - 207.3
+   * - ``enable``, ``supply``, ``function``, ``gain``
+     - 12
+     - 168.0
+   * - ``digital`` and ``digital_held`` (new)
+     - 3 and 1
+     - 91.8
+   * - ``blk_bias``
+     - 60
+     - 83.7
+   * - ``model`` and ``model_step``
+     - 6
+     - 38.5
+   * - ``blk_strongarm``
+     - 60
+     - 32.1
+   * - ``startup``, ``ripple``, ``step``, ``stability``, ``flow``, ``logic``
+     - 14
+     - 35.3
+   * - the planted faults
+     - 8
+     - 16.9
+
+Three causes add up. The new benches cost 92 minutes, and ``stress`` and
+``current`` went from 59.6 to 207.3 minutes with the logic's doubled gate
+netlist (see "Gate-level logic doubled by the reading mode") and the slower
+machine below; ``current`` ran 72 minutes of its 90-minute time-out. The weighted reference costs a sixth to a fifth
+more on every whole-circuit run: the ``gain`` bench at tt took 446 s at fb16d3a
+against 388 s at 89fca1f (``signoff sim signoff/lesam.toml gain --corner tt
+-j 1``, the two commits side by side on an idle machine, readings 30.068 and
+30.069 mV), and one trim search at tt 313 and 335 s against 267 and 271 s
+(``signoff sim ... trim --corner tt --samples 2 -j 2``, both commits at
+once). The rest is the machine: ``blk_strongarm``, whose circuit has not
+changed, took 32.1 minutes against 24.9 at 89fca1f, and the old trim deck,
+211 s a search in that run, takes 269 s here with half the cores loaded, so
+this machine is about 1.3 to 1.6 times slower under a full load than the one
+that ran 89fca1f. Scaled by that, the run would be about 680 CPU minutes
+there. No lever was tried in this pass; the budget stays open in
+``signoff/pending`` (``ci_cpu``).

@@ -136,9 +136,9 @@ whole-circuit analyses.
 At the three corners
 ^^^^^^^^^^^^^^^^^^^^
 
-The clean-clone sign-off run at commit d1c7eb0 (``.ci/run``, ``signoff run
+The clean-clone sign-off run at commit fb16d3a (``.ci/run``, ``signoff run
 signoff/lesam.toml``) ran the bench at every corner. Model figures, with the
-transistor gain from the same run (whole circuit, extracted core):
+transistor gain from the same run (whole circuit, four blocks extracted):
 
 .. list-table::
    :header-rows: 1
@@ -148,44 +148,48 @@ transistor gain from the same run (whole circuit, extracted core):
      - slow
      - fast
    * - gain, model
-     - 1.0041
-     - 1.0042
-     - 1.0033
-   * - gain, transistors
-     - 1.0027
+     - 1.0038
      - 1.0040
-     - 1.0020
+     - 1.0026
+   * - gain, transistors
+     - 1.0023
+     - 1.0038
+     - 1.0011
    * - ``gain_error_pct`` (row ``model_gain_error``, at most 3 %)
-     - 0.135
-     - 0.013
-     - 0.128
+     - 0.149
+     - 0.019
+     - 0.143
    * - step with the real bias (mV, row ``model_step``)
-     - 1.211
-     - 1.107
-     - 1.371
+     - 1.247
+     - 1.249
+     - 1.228
    * - span, code 0 to 63 (mV)
-     - 76.3
-     - 69.8
-     - 86.4
+     - 78.5
+     - 78.7
+     - 77.3
    * - low-pass corner (kHz), loss at 2 MHz (dB)
-     - 107.7, 33.8
-     - 98.9, 35.4
-     - 119.6, 31.9
+     - 104.4, 34.7
+     - 95.9, 36.3
+     - 115.9, 32.7
    * - ripple at VOUT (mV)
-     - 0.0107
-     - 0.0103
-     - 0.0113
+     - 0.0087
+     - 0.0069
+     - 0.0082
    * - noise, worst code (uV rms, estimate from .noise)
-     - 83.6
-     - 78.1
-     - 91.5
+     - 82.5
+     - 77.1
+     - 90.4
    * - one-reading error, 3 sigma (uV, estimate from .noise)
-     - 251
-     - 234
-     - 275
+     - 248
+     - 231
+     - 271
+   * - DRIFT of a 30 mV shift, model and transistors (``digital`` bench)
+     - 24, 24
+     - 24, 24
+     - 25, 25
 
 The planted fault ``trim_resistor_long`` was caught in the same run by
-``model_step`` at every corner (2.17 to 2.67 mV).
+``model_step`` at every corner (2.41 to 2.46 mV).
 
 Noise
 -----

@@ -2,16 +2,19 @@
 
 LESAM is a threshold-voltage aging monitor IP for SKY130, designed at transistor level. It reports the NBTI drift of a stressed pfet_01v8 sense device against an unstressed twin as an analog voltage, VOUT minus VREP, with a gain of one. Each device sits in a flipped-voltage-follower (FVF) extractor biased by a self-biased loop whose reference current is set by a switched-capacitor resistor of 10 MOhm (50 fF at 2 MHz). A 6-bit trim current DAC nulls the offset between the two paths. Its unit current comes from a second self-biased loop referenced to res_high_po segments drawn like the trim resistors, so its 1.2 mV step follows neither the resistor, capacitor nor clock corners. The trim code is found once at production test by a StrongARM comparator and a SystemVerilog SAR, stored off-block, and applied through pins at every enable. Between bursts the sense device sits under DC NBTI stress once STRESS_EN is raised, and the twin is relaxed.
 
+The same search gives a digital reading. On READ_START it runs again with a reading segment of 32 DAC units switched onto FIN_S, which lowers the reading by 16 steps, and DRIFT reports the applied code plus 16 less the found code: the shift in DAC steps, for a host without an ADC. The DAC unit current is a weighted sum of a PTAT term (the resistor loop's n UT ln 8 / R2) and a CTAT term (VBE of a substrate pnp over R3, drawn like R2), so the step, the digital reading's gain, is 1.24 to 1.26 mV from 0 to 70 C at every corner. A reading applies the stored code again when it ends, and DONE and CODE_OUT report trims only.
+
 ```
  CLK ──► nonoverlap ──P1/P2──► screq (50 fF) ═══ bias ──NB/PB/DB──┬────────────┬────────────┐
  EN  ──►                                                          ▼            ▼            │
                                         ┌─ core: sense FVF ─ OUT_S ─R_T─ FIN_S ─ lpf ─┬─► VOUT
-                                        │                            │                 │
-                                        │                          trimdac        strongarm ─► ctrl (SV)
+                                        │                            │   │             │
+                                        │                      trimdac  readseg   strongarm ─► ctrl (SV)
                                         │                            │                 │          │
                                         └─ core: twin FVF ── OUT_T ─R_T─ FIN_T ─ lpf ─┴─► VREP    ├─► CODE_OUT, DONE
-                                                                                                  │
- TRIM_START, STRESS_EN, CODE_IN, RST_N ──────────────────────────────────────────► ctrl ─CODE─► trimdac
+                                                                                                  ├─► DRIFT, READ_DONE, RANGE
+ TRIM_START, READ_START, STRESS_EN, CODE_IN, RST_N ──────────────────────────────► ctrl ─CODE─► trimdac
+                                                                                   ctrl ─RD─► readseg
                                                                                    ctrl ─CORE_EN, SENSE_ON─► core
 ```
 
@@ -27,7 +30,7 @@ Rows with mismatch run 20 fixed-seed samples at each corner. The crossings that 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 89fca1f with an empty HOME: the four block configurations and `signoff run signoff/lesam.toml` all ended SIGNOFF PASS (36 of 36 rows, five planted faults caught, 105 tests passed), and `signoff/pending` holds only the stretch row step_drift, unmet and printed with its best figure. The run took 67 minutes on 8 cores and 494 CPU minutes, against the specification's aim of 30 minutes and a budget of 400 CPU minutes that it misses; `doc/design_notes.rst` gives the time by bench and the levers tried. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the core, the trim DAC, the low-pass and the comparator as extracted by Magic (capacitance only; the DAC's, low-pass's and comparator's parallel units merged) and the bias, the switched-capacitor resistor and the non-overlap generator as schematics, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
+The figures below come from one run of `.ci/run` on a clean clone of commit fb16d3a with an empty HOME: the four block configurations and `signoff run signoff/lesam.toml` all ended SIGNOFF PASS (44 rows and the three stretch rows met, six planted faults caught, 133 tests passed), and `signoff/pending` held only R20, the multi-site monitor's fault, which is not built yet. The run took 149 minutes on 8 cores and 1069 CPU minutes, against the specification's aim of 30 minutes and a budget of 400 CPU minutes that it misses by far; `signoff/pending` now lists that budget as `ci_cpu`, and `doc/design_notes.rst` gives the time by bench. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the core, the trim DAC, the low-pass and the comparator as extracted by Magic (capacitance only; the DAC's, low-pass's and comparator's parallel units merged) and the bias, the switched-capacitor resistor, the non-overlap generator and the reading segment as schematics, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
 
 | row | limit | result | corners | from |
 |---|---|---|---|---|
@@ -36,43 +39,51 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 89fc
 | lpf_corner_khz, low-pass corner, block alone | 60 to 160 kHz | 95.9 to 115.9 kHz | tt, slow, fast | extracted low-pass |
 | decisions_wrong, delay_worst_ns, comparator at plus and minus 1 mV, 0.81 and 1.02 V | 0, at most 250 ns | 0, 60.96 to 74.07 ns | tt, slow, fast | extracted comparator |
 | gain_30mv, output change for a 30 mV shift | 27 to 33 mV | 30.03 to 30.11 mV | tt, slow, fast | four blocks extracted |
-| offset_trimmed, residual offset after trim | at most 6 mV | 1.70 mV worst | 20 samples at each corner | four blocks extracted |
-| offset_trimmed_stretch (stretch) | at most 3 mV | 1.70 mV worst | 20 samples at each corner | four blocks extracted |
-| offset_untrimmed (reported) | at most 39.375 mV | 7.39 mV worst | 20 samples at each corner | four blocks extracted |
-| ripple_pp, output ripple | at most 3 mV | 0.010 mV worst | tt, slow, fast | four blocks extracted |
+| offset_trimmed, residual offset after trim | at most 6 mV | 1.53 mV worst | 20 samples at each corner | four blocks extracted |
+| offset_trimmed_stretch (stretch) | at most 3 mV | 1.53 mV worst | 20 samples at each corner | four blocks extracted |
+| offset_untrimmed (reported) | at most 39.375 mV | 5.15 mV worst | 20 samples at each corner | four blocks extracted |
+| ripple_pp, output ripple | at most 3 mV | 0.014 mV worst | tt, slow, fast | four blocks extracted |
 | trim_time, search after its start | at most 120 us | 96.12 us | 20 samples at each corner | four blocks extracted |
-| valid_time, output valid after enable | at most 150 us | 49.36 to 49.50 us | tt, slow, fast | four blocks extracted |
-| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.02 to 0.31 mV | tt, slow, fast | four blocks extracted |
-| burst_current, mean from EN to the end of the reading (100 us) | at most 20 uA | 8.48 uA, logic as kit gates included | tt | four blocks extracted |
-| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.67 mV | tt | four blocks extracted |
-| function, the same at every corner | 25.75 to 34.25 mV | 30.67 to 30.71 mV | tt, slow, fast | four blocks extracted |
+| valid_time, output valid after enable | at most 150 us | 49.03 to 49.39 us | tt, slow, fast | four blocks extracted |
+| supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.01 to 0.33 mV | tt, slow, fast | four blocks extracted |
+| burst_current, mean from EN to the end of the reading (100 us) | at most 20 uA | 10.55 uA, logic as kit gates included | tt | four blocks extracted |
+| function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.69 mV | tt | four blocks extracted |
+| function, the same at every corner | 25.75 to 34.25 mV | 30.65 to 30.76 mV | tt, slow, fast | four blocks extracted |
 | fvf_phase_margin, worst of both loops, codes 0, 32, 63, two bias sets | at least 45 deg | 55.66 to 59.50 deg | tt, slow, fast | extracted core, DAC and low-pass on a bias fixture |
-| bias_startup, NB and DAC unit currents settled | at most 100 us | 17.97 to 25.39 us | tt, slow, fast | schematic |
+| bias_startup, NB and DAC unit currents settled | at most 100 us | 22.49 to 24.92 us | tt, slow, fast | schematic |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic | RTL in Icarus |
 | model_gain_error, model gain against the whole circuit | at most 3 % | 0.02 to 0.15 % | tt, slow, fast | model against four blocks extracted |
-| flow_setup_slack, flow_hold_slack, worst of the slow and fast libraries, 5% derate | at least 0 ns | 148.7 ns, 0.124 ns | slow and fast libraries in one run | routed logic |
+| flow_setup_slack, flow_hold_slack, worst of the slow and fast libraries, 5% derate | at least 0 ns | 148.8 ns, 0.132 ns | slow and fast libraries in one run | routed logic |
 | flow_violations, routing DRC and antenna | 0 | 0 | | routed logic |
-| stress_current (own), supply current with EN low | at most 1000 nA | 35.3 to 558 nA, logic as kit gates included | tt, slow, fast | four blocks extracted |
+| stress_current (own), supply current with EN low | at most 1000 nA | 36.5 to 565 nA, logic as kit gates included | tt, slow, fast | four blocks extracted |
 | gates_settle, gates_code, gates_done (own), the logic as kit gates running in the stress bench | 39.5 to 40 us, code 32, at most 0.2 V | 39.63 us, 32, 6.4 uV | tt, slow, fast | four blocks extracted |
 | stress_drop (own), sense VSG below VDD, STRESS_EN high | at most 20 mV | 0.053 mV worst | tt, slow, fast | four blocks extracted |
 | relaxed_before_trim (own), sense VSG with STRESS_EN low | at most 20 mV | 0.0012 mV worst | tt, slow, fast | four blocks extracted |
-| startup_level_low, startup_level_high (own), NB unit at the end of every start-up case | 60 to 160 nA | 99.2 to 109.4 nA | tt, slow, fast | schematic |
-| startup_db_low, startup_db_high (own), DAC unit at the end of every start-up case | 12 to 30 nA | 15.5 to 22.9 nA | tt, slow, fast | schematic |
-| enable_level_low, enable_level_high (own), final VOUT and VREP | 0.75 to 1.25 V | 0.811 to 1.017 V | tt, slow, fast | four blocks extracted |
-| strobe_lag (own), reading's change over the 5 us before a strobe | at most 0.3 mV | 0.039 mV worst | 20 samples at each corner | four blocks extracted |
+| startup_level_low, startup_level_high (own), NB unit at the end of every start-up case | 60 to 160 nA | 99.3 to 109.4 nA | tt, slow, fast | schematic |
+| startup_db_low, startup_db_high (own), DAC unit at the end of every start-up case | 12 to 30 nA | 17.6 to 20.8 nA | tt, slow, fast | schematic |
+| enable_level_low, enable_level_high (own), final VOUT and VREP | 0.75 to 1.25 V | 0.815 to 1.017 V | tt, slow, fast | four blocks extracted |
+| strobe_lag (own), reading's change over the 5 us before a strobe | at most 0.3 mV | 0.043 mV worst | 20 samples at each corner | four blocks extracted |
 | held_trim_start (own), strobes with TRIM_START held high at enable | 0 | 0 | logic | RTL in Icarus |
 | comparator_offset (own), sigma at 0.85 V common mode | at most 1 mV | 0.53 to 0.54 mV | 20 samples at each corner | extracted comparator |
-| bias_settle (own), latest bias line within 1% from EN | at most 40 us | 33.5 us worst | 20 samples at each corner | extracted core and DAC as loads of the schematic bias |
-| shunt_current (own), M3 of the side carrying all 63 DAC units, codes 0 and 63 | at least 200 nA | 1327 nA lowest | 20 samples at each corner | extracted core and DAC on the schematic bias |
-| dac_step (own), trim step fitted from the search | 1.0 to 1.5 mV | 1.08 to 1.38 mV | 20 samples at each corner | four blocks extracted |
-| model_step (own), the model's trim step with the real bias | 1.0 to 1.5 mV | 1.103 to 1.352 mV | tt, slow, fast | model |
-| step_drift (own, stretch), step at 0 or 70 C against 27 C | at most 5 % | 12.3 to 13.0 % (unmet) | tt, slow, fast | schematic bias and extracted DAC |
+| bias_settle (own), latest bias line within 1% from EN | at most 40 us | 39.09 us worst (fast) | 20 samples at each corner | extracted core and DAC as loads of the schematic bias |
+| shunt_current (own), M3 of the side carrying all 63 DAC units, codes 0 and 63 | at least 200 nA | 805 nA lowest | 20 samples at each corner | extracted core and DAC on the schematic bias |
+| dac_step (own), trim step fitted from the search | 1.0 to 1.5 mV | 1.200 to 1.287 mV | 20 samples at each corner | four blocks extracted |
+| model_step (own), the model's trim step with the real bias | 1.0 to 1.5 mV | 1.228 to 1.249 mV | tt, slow, fast | model |
+| step_drift (own, stretch), step at 0 or 70 C against 27 C | at most 5 % | 0.59 to 1.20 % | tt, slow, fast | schematic bias and extracted DAC |
+| vbe_headroom (own), least vds less vdsat in the VBE loop | at least 100 mV | 226 to 391 mV | tt, slow, fast | schematic bias |
+| digital_30mv (own), DRIFT for a 30 mV shift, code trimmed at the same corner | 22 to 26 codes | 24 to 25 | tt, slow, fast | four blocks extracted |
+| digital_30mv_in_range (own), RANGE after that reading | 0 | 0 | tt, slow, fast | four blocks extracted |
+| digital_zero (own), DRIFT with no shift, magnitude | at most 1 code | 0 | tt, slow, fast | four blocks extracted |
+| read_keeps_code (own), analog reading after a digital reading in the same burst, change | at most 0.1 mV | 0.001 mV | tt | four blocks extracted |
+| digital_heldcode (own), DRIFT of 30 mV at 0 and 70 C, code trimmed at 27 C, change | at most 2 codes | 1 | tt | four blocks extracted |
+| digital_range (own), largest shift read without RANGE from each stored code | at least 40 mV | 52.7 mV lowest | 20 samples at each corner | four blocks extracted |
+| model_drift (own), model DRIFT against the transistors' at 30 mV | at most 1 code | 0 | tt, slow, fast | model against four blocks extracted |
 
-Five planted faults were caught in that run: a sense finger's well tie left out of the core's layout (`floating_sense_well`, LVS of `signoff/lesam_core.toml`), one DAC unit's gate contact drawn without its vias (`unit_gate_open`, LVS of `signoff/lesam_trimdac.toml`), the bias's start-up kick device left unconnected (`startup_kick_open`, caught by `startup_level_low`), the trim resistor sized 64 um long in the low-pass's schematic and layout (`trim_resistor_long`, caught by the model's `model_step`), and the comparator strobe one clock late in the logic (`strobe_late`, caught by `logic_failures`). The design review, the crossing runs, the comparison of the whole circuit with the core alone drawn and the held-code readings are in `doc/design_review.rst`.
+Six planted faults were caught in that run: a sense finger's well tie left out of the core's layout (`floating_sense_well`, LVS of `signoff/lesam_core.toml`), one DAC unit's gate contact drawn without its vias (`unit_gate_open`, LVS of `signoff/lesam_trimdac.toml`), the bias's start-up kick device left unconnected (`startup_kick_open`, caught by `startup_level_low`), the trim resistor sized 64 um long in the low-pass's schematic and layout (`trim_resistor_long`, caught by the model's `model_step`), the comparator strobe one clock late in the logic (`strobe_late`, caught by `logic_failures`), and the drift subtraction's operands swapped in the logic, so that DRIFT is the found code less the applied one, plus 16 (`drift_sign`, caught by `logic_failures`). The design review, the crossing runs, the comparison of the whole circuit with the core alone drawn and the held-code readings are in `doc/design_review.rst`.
 
 ## Drawn blocks
 
-Four blocks are drawn in Magic Tcl with the kit's device generators and wired by hand, one script a block under `layout/`. Each passes DRC in KLayout and Magic and LVS in its own configuration of kind analog, with one row on the block alone from its own fixture bench, and the whole circuit simulates it as extracted (capacitance only). The bias, the switched-capacitor resistor and the non-overlap generator are simulated as schematics with estimated wire loads.
+Four blocks are drawn in Magic Tcl with the kit's device generators and wired by hand, one script a block under `layout/`. Each passes DRC in KLayout and Magic and LVS in its own configuration of kind analog, with one row on the block alone from its own fixture bench, and the whole circuit simulates it as extracted (capacitance only). The bias, the switched-capacitor resistor, the non-overlap generator and the reading segment are simulated as schematics with estimated wire loads.
 
 | block | size (um) | area (um2) | extracted wiring (fF) | matching | own row |
 |---|---|---|---|---|---|
@@ -91,11 +102,19 @@ The whole circuit takes the drawn DAC, low-pass and comparator from signoff's ex
 
 ![Offset before and after trim](doc/lesam_offset.png)
 
-*Offset at zero shift before trim and after a trim at the same corner, 20 mismatch samples at each corner (`trim` bench, four blocks extracted, clean-clone run of 89fca1f; `make plots`).*
+*Offset at zero shift before trim and after a trim at the same corner, 20 mismatch samples at each corner (`trim` bench, four blocks extracted, clean-clone run of fb16d3a; `make plots`).*
 
 ![Reading error against shift](doc/lesam_gain.png)
 
-*Reading change less the sense shift: model lines with the `model` bench's parameters at each corner and transistor dots from the `gain` bench at 30 mV (clean-clone run of 89fca1f), and crosses at 10, 20, 45 and 60 mV from `make gain-sweep` (run at commit 17076f1, where the pins still had 5 ns edges, which moved a reading by 0.1 uV), all with the four blocks extracted.*
+*Reading change less the sense shift: model lines with the `model` bench's parameters at each corner and transistor dots from the `gain` bench at 30 mV (clean-clone run of fb16d3a), and crosses at 10, 20, 45 and 60 mV from `make gain-sweep` (run at commit 17076f1, where the pins still had 5 ns edges, which moved a reading by 0.1 uV), all with the four blocks extracted.*
+
+![DRIFT against shift](doc/lesam_drift.png)
+
+*DRIFT of the digital reading against the sense shift at the three corners, code trimmed and held at the same corner: model lines with the `model` bench's parameters at each corner (the step with the real bias) and transistor dots at 0 and 30 mV from the `digital` bench (four blocks extracted, clean-clone run of fb16d3a; `make plots`).*
+
+![DAC step over temperature](doc/lesam_step.png)
+
+*DAC step at 0, 27 and 70 C at the three corners, with the schematic bias and the extracted DAC: dashed, the PTAT step of commit a288a3f before the weighted reference (`make step-before`); solid, the weighted step of the `step` bench in the clean-clone run of fb16d3a.*
 
 ## Set-up and use
 
@@ -119,6 +138,8 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `make heldcode` | trim at 27 C, then the zero reading with that code held at 0, 27 and 70 C |
 | `make gates` | the logic synthesised by Yosys on sky130_fd_sc_hd, as a SPICE netlist of kit cells for the `current` and `stress` benches (part of `make all`) |
 | `make flow` | the logic through the stock OpenROAD flow at the slow and fast corners, as the `flow` bench runs it |
+| `make weights` | the weights of the DAC unit current from the kit's devices: VBE of the pnp, I R2 of the resistor loop and the R3 segment count that makes the step flat from 0 to 70 C |
+| `make step-before` | the `step` bench at the three corners on the commit before the weighted reference (a288a3f), written into `doc/lesam_step_before.csv` for the step plot |
 | `make model-records` | the model's NBTI sweep and held-code drift over temperature, written into `doc/` |
 | `make plots RUN=build/signoff/lesam` | the datasheet plots from the folder of a whole sign-off run |
 
@@ -148,8 +169,12 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | TRIM_START | input | a 0-to-1 change while EN is high starts the trim search |
 | STRESS_EN | input | 1 lets the sense device age between bursts; kept at 0 until the trim code is stored |
 | CODE_IN[5:0] | input | stored trim code, applied while EN is high unless a search has run since EN rose |
-| CODE_OUT[5:0] | output | code found by the last search, valid until EN falls |
-| DONE | output | search finished |
+| CODE_OUT[5:0] | output | code found by the last trim, valid until EN falls; a reading leaves it unchanged |
+| DONE | output | trim finished |
+| READ_START | input | a 0-to-1 change while EN is high runs the search as a digital reading; held until CORE_EN like TRIM_START |
+| DRIFT[6:0] | output | code applied when READ_START rose, plus 16, less the found code, two's complement, one LSB a DAC step; valid with READ_DONE until EN falls |
+| READ_DONE | output | reading finished |
+| RANGE | output | the reading ended at code 0 or 63, or DRIFT was clipped, so it may be clipped |
 | VOUT | analog output | sense path after the low-pass, about 0.3 MOhm source, for a high-impedance ADC input |
 | VREP | analog output | twin path, same impedance; the reading is VOUT minus VREP |
 
