@@ -493,6 +493,12 @@ model with its parameters from the ``model`` bench at that corner.
      - 59.50
      - deg
      - extracted, ``stability``
+   * - Phase margin of the bias's VBE loop
+     - 75.5
+     - 77.5
+     - 78.8
+     - deg
+     - schematic bias, ``stability``
    * - Reference start-up, NB and DAC unit within 5% of final
      - 22.49
      - 22.49
@@ -532,7 +538,9 @@ Curves
    Change of VOUT minus VREP less the threshold shift of the sense device,
    at the three corners: lines from the model with its parameters at each
    corner (``model`` bench), dots from the transistors at a 30 mV shift
-   (``gain`` bench, extracted core). The gain row allows 3 mV at 30 mV.
+   (``gain`` bench, four blocks extracted) and crosses at 10, 20, 45 and
+   60 mV (``make gain-sweep`` at commit bb2a325, ``doc/lesam_gain_sweep.csv``).
+   The gain row allows 3 mV at 30 mV.
 
 .. figure:: lesam_offset.png
 

@@ -49,7 +49,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit fb16
 | burst_current, mean from EN to the end of the reading (100 us) | at most 20 uA | 10.55 uA, logic as kit gates included | tt | four blocks extracted |
 | function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.69 mV | tt | four blocks extracted |
 | function, the same at every corner | 25.75 to 34.25 mV | 30.65 to 30.76 mV | tt, slow, fast | four blocks extracted |
-| fvf_phase_margin, worst of both loops, codes 0, 32, 63, two bias sets | at least 45 deg | 55.66 to 59.50 deg | tt, slow, fast | extracted core, DAC and low-pass on a bias fixture |
+| fvf_phase_margin, worst of both extractor loops (codes 0, 32, 63, two bias sets) and the bias's VBE loop | at least 45 deg | 55.66 to 59.50 deg (VBE loop 75.5 to 78.8 deg) | tt, slow, fast | extracted core, DAC and low-pass on a bias fixture |
 | bias_startup, NB and DAC unit currents settled | at most 100 us | 22.49 to 24.92 us | tt, slow, fast | schematic |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic | RTL in Icarus |
 | model_gain_error, model gain against the whole circuit | at most 3 % | 0.02 to 0.15 % | tt, slow, fast | model against four blocks extracted |
@@ -106,7 +106,7 @@ The whole circuit takes the drawn DAC, low-pass and comparator from signoff's ex
 
 ![Reading error against shift](doc/lesam_gain.png)
 
-*Reading change less the sense shift: model lines with the `model` bench's parameters at each corner and transistor dots from the `gain` bench at 30 mV (clean-clone run of fb16d3a), and crosses at 10, 20, 45 and 60 mV from `make gain-sweep` (run at commit 17076f1, where the pins still had 5 ns edges, which moved a reading by 0.1 uV), all with the four blocks extracted.*
+*Reading change less the sense shift: model lines with the `model` bench's parameters at each corner and transistor dots from the `gain` bench at 30 mV (clean-clone run of fb16d3a), and crosses at 10, 20, 45 and 60 mV from `make gain-sweep` (run at commit bb2a325, whose circuits and benches are those of fb16d3a; the run at 17076f1, before the weighted reference, differed by 4.6 uV at most), all with the four blocks extracted.*
 
 ![DRIFT against shift](doc/lesam_drift.png)
 
