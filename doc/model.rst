@@ -245,7 +245,8 @@ correction of the record below, changes the zero reading by 0.05 mV at 0 C and 0
 mV at 70 C. Before it the step was 1.1152, 1.2095 and 1.3628 mV (PTAT), code 35
 changed the zero reading by 0.33 mV at 0 C and 0.54 mV at 70 C, and the held-code
 runs on that bias (``make heldcode``, extracted core) gave at most 0.32 and 0.54 mV.
-``make heldcode`` has not been run on the weighted reference.
+On the weighted reference ``make heldcode`` at commit 937e4e3 (four samples, codes 28
+to 32) gave at most 0.049 and 0.085 mV.
 
 Ripple. The model gives 0.0107 mV at VOUT, the ``ripple`` bench 0.0151 mV at tt
 (``signoff sim signoff/lesam.toml ripple --corner tt -j 1``, whole circuit with the
