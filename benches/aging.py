@@ -10,6 +10,9 @@ the co-simulator does not restart within one ngspice process.
 """
 
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -31,6 +34,8 @@ FAILURE = re.compile(
     r"|no such vector|no such device|could not find|is not available|\bfailed\b|mismatched|cannot open",
     re.IGNORECASE,
 )
+# a deck that writes waveforms leaves files in its own folder, so it is never taken from another run
+WRITES_FILES = re.compile(r"^\s*(wrdata|write|wrs2p)\b", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -292,16 +297,66 @@ def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None,
     (workdir / ".spiceinit").write_text(SPICEINIT)
     run_deck = workdir / f"{tag or Path(deck).stem}.aged.sp"
     run_deck.write_text(expanded)
+    store = reuse_folder(workdir)
+    if store is None or WRITES_FILES.search(expanded):
+        returncode, stdout, stderr = ngspice(run_deck, timeout)
+        note = ""
+    else:
+        returncode, stdout, stderr, note = ngspice_once(run_deck, expanded, [netlist, header], store, timeout)
+    log = note + stdout + stderr
+    run_deck.with_suffix(".log").write_text(log)
+    failures = [line for line in (stdout + stderr).splitlines() if FAILURE.search(line)]
+    figures = [f"{m.group(1)} = {m.group(2)}" for m in map(FIGURE.match, stdout.splitlines()) if m]
+    return returncode, failures, figures, devices
+
+
+def ngspice(run_deck, timeout):
     try:
-        result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=workdir, capture_output=True,
+        result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=run_deck.parent, capture_output=True,
                                 text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise AgingError(f"ngspice ran past {timeout} s")
-    log = result.stdout + result.stderr
-    run_deck.with_suffix(".log").write_text(log)
-    failures = [line for line in log.splitlines() if FAILURE.search(line)]
-    figures = [f"{m.group(1)} = {m.group(2)}" for m in map(FIGURE.match, result.stdout.splitlines()) if m]
-    return result.returncode, failures, figures, devices
+    return result.returncode, result.stdout, result.stderr
+
+
+def reuse_folder(workdir):
+    """Within one signoff run (SPEC/BENCH/CORNER), the folder where finished runs are kept for reuse."""
+    spec = workdir.resolve().parent.parent
+    return spec / ".reuse" if spec.name == "spec" and os.environ.get("SIGNOFF_DIR") else None
+
+
+def run_key(expanded, files):
+    """Digest of everything the run reads: the deck, .spiceinit, and the included header and netlist
+    without their comment lines, which name the bench that wrote them."""
+    text = SPICEINIT + expanded
+    for name in files:
+        body = "\n".join(line for line in Path(name).read_text().splitlines() if not line.startswith("*"))
+        text = text.replace(name, hashlib.sha256(body.encode()).hexdigest())
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def ngspice_once(run_deck, expanded, files, store, timeout):
+    """Run the deck, or take the output of the identical deck that another bench of this signoff run
+    has run (the gain runs of the model bench, the trim of the digital benches, the model's block
+    runs). A bench that asks while the same deck runs elsewhere waits for it."""
+    store.mkdir(exist_ok=True)
+    key = run_key(expanded, [name for name in files if name])
+    kept = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            try:
+                record = json.loads(kept.read_text())
+                returncode, stdout, stderr, origin = (record[name] for name in ("returncode", "stdout", "stderr", "deck"))
+            except (ValueError, KeyError) as error:
+                raise AgingError(f"unreadable kept run {kept}: {error}")
+            return returncode, stdout, stderr, f"* output of the identical run {origin}, not run again\n"
+        returncode, stdout, stderr = ngspice(run_deck, timeout)
+        partial = kept.with_suffix(".part")
+        partial.write_text(json.dumps({"deck": str(run_deck.resolve()), "returncode": returncode,
+                                       "stdout": stdout, "stderr": stderr}))
+        partial.replace(kept)
+    return returncode, stdout, stderr, ""
 
 
 def simulate(deck, params=None, tag=None, cell="lesam_core", net="OUT_S", timeout=1800, shunts=None):

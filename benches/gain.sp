@@ -1,4 +1,4 @@
-lesam gain: reading at a fixed code and a given sense shift
+lesam gain: reading and ripple at a fixed code and a given sense shift
 .include $ROOT/spice/lesam_ctrl.spice
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice
@@ -12,8 +12,12 @@ save v(vout) v(vrep)
 tran 10n 102u
 meas tran read_vout avg v(vout) from=92u to=102u
 meas tran read_vrep avg v(vrep) from=92u to=102u
+meas tran vout_pp pp v(vout) from=98u to=102u
+meas tran vrep_pp pp v(vrep) from=98u to=102u
 *@age print
 let reading_mv = 1000*(read_vout - read_vrep)
-print reading_mv
+let vout_pp_mv = 1000*vout_pp
+let vrep_pp_mv = 1000*vrep_pp
+print reading_mv vout_pp_mv vrep_pp_mv
 .endc
 .end

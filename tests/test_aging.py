@@ -204,3 +204,84 @@ def test_shunt_token_missing_from_deck_fails(tmp_path):
                 os.environ.pop(key, None)
             else:
                 os.environ[key] = value
+
+
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice that prints the deck's first line as a figure and counts its calls."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\necho run >> \"$CALLS\"\necho \"value = $(head -c 1 \"$2\")\"\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("CALLS", str(tmp_path / "calls"))
+    monkeypatch.setenv("SIGNOFF_DIR", "set")
+    return tmp_path / "calls"
+
+
+def bench_folder(tmp_path, bench, deck_text):
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n.subckt a x\nr1 x 0 1k\n.ends\n")
+    deck = folder / "run.aged.sp"
+    deck.write_text(deck_text + f".include {netlist}\n")
+    return deck, netlist
+
+
+def test_identical_runs_of_two_benches_run_once(tmp_path, monkeypatch):
+    calls = fake_ngspice(tmp_path, monkeypatch)
+    first, first_netlist = bench_folder(tmp_path, "gain", "1 deck\n")
+    second, second_netlist = bench_folder(tmp_path, "model", "1 deck\n")
+    store = aging.reuse_folder(first.parent)
+    assert store == (tmp_path / "spec" / ".reuse").resolve()
+    one = aging.ngspice_once(first, first.read_text(), [str(first_netlist)], store, 60)
+    two = aging.ngspice_once(second, second.read_text().replace(str(second_netlist), str(first_netlist)),
+                             [str(first_netlist)], store, 60)
+    assert calls.read_text().count("run") == 1
+    assert one[:3] == two[:3] and one[1].strip() == "value = 1"
+    assert one[3] == "" and str(first) in two[3]
+
+
+def test_key_ignores_comments_and_follows_content(tmp_path):
+    _, gain = bench_folder(tmp_path, "gain", "1 deck\n")
+    _, model = bench_folder(tmp_path, "model", "1 deck\n")
+    deck = "title\n.include {}\n"
+    assert aging.run_key(deck.format(gain), [str(gain)]) == aging.run_key(deck.format(model), [str(model)])
+    model.write_text(model.read_text().replace("1k", "2k"))
+    assert aging.run_key(deck.format(gain), [str(gain)]) != aging.run_key(deck.format(model), [str(model)])
+    assert aging.run_key("other\n", []) != aging.run_key("title\n", [])
+
+
+def test_different_decks_both_run(tmp_path, monkeypatch):
+    calls = fake_ngspice(tmp_path, monkeypatch)
+    first, netlist = bench_folder(tmp_path, "gain", "1 deck\n")
+    second, _ = bench_folder(tmp_path, "model", "2 deck\n")
+    store = aging.reuse_folder(first.parent)
+    one = aging.ngspice_once(first, first.read_text(), [str(netlist)], store, 60)
+    two = aging.ngspice_once(second, second.read_text(), [str(netlist)], store, 60)
+    assert calls.read_text().count("run") == 2
+    assert (one[1].strip(), two[1].strip()) == ("value = 1", "value = 2")
+
+
+def test_garbled_kept_run_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    deck, netlist = bench_folder(tmp_path, "gain", "1 deck\n")
+    store = aging.reuse_folder(deck.parent)
+    store.mkdir()
+    (store / f"{aging.run_key(deck.read_text(), [str(netlist)])}.json").write_text("{not json")
+    with pytest.raises(aging.AgingError, match="unreadable kept run"):
+        aging.ngspice_once(deck, deck.read_text(), [str(netlist)], store, 60)
+
+
+def test_no_reuse_outside_a_signoff_run(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert aging.reuse_folder(tmp_path / "spec" / "gain" / "tt") is None
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert aging.reuse_folder(tmp_path / "build" / "aging") is None
+
+
+def test_decks_that_write_waveforms_are_not_reused():
+    assert aging.WRITES_FILES.search(".control\ntran 10n 1u\nwrdata enable.dat v(vout)\n.endc\n")
+    assert aging.WRITES_FILES.search(".control\n  WRITE out.raw\n.endc\n")
+    assert not aging.WRITES_FILES.search(".control\ntran 10n 1u\nprint v(vout)\n* wrdata in a comment\n.endc\n")
