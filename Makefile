@@ -61,7 +61,7 @@ DONT_USE := -dont_use *lpflow* -dont_use *probe*
 
 all: gates
 
-gates: build/gates/lesam_ctrl.spice
+gates: build/gates/lesam_ctrl.spice build/gates/lesam_ctrl_cells.spice
 
 build/gates/lesam_ctrl.json: rtl/lesam_ctrl.sv
 	mkdir -p build/gates
@@ -69,8 +69,9 @@ build/gates/lesam_ctrl.json: rtl/lesam_ctrl.sv
 	    dfflibmap -liberty $(CELL_LIB) $(DONT_USE); abc -liberty $(CELL_LIB) $(DONT_USE); opt_clean -purge; \
 	    tee -o build/gates/stat.txt stat -liberty $(CELL_LIB); write_json $@"
 
-build/gates/lesam_ctrl.spice: build/gates/lesam_ctrl.json flow/gate_spice.py spice/lesam_ctrl.spice
-	$(PYTHON) flow/gate_spice.py $< $(CELL_SPICE) spice/lesam_ctrl.spice $@
+# the netlist and the kit's cells it uses, which the current bench includes
+build/gates/lesam_ctrl.spice build/gates/lesam_ctrl_cells.spice &: build/gates/lesam_ctrl.json flow/gate_spice.py spice/lesam_ctrl.spice
+	$(PYTHON) flow/gate_spice.py $< $(CELL_SPICE) spice/lesam_ctrl.spice build/gates/lesam_ctrl.spice build/gates/lesam_ctrl_cells.spice
 
 # the logic through the stock OpenROAD flow, as the flow bench runs it
 flow:

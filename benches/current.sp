@@ -1,6 +1,7 @@
 lesam current: supply current of a burst, STRESS_EN high as between bursts
 * the logic as kit gates, so its own current is counted
 .include $ROOT/build/gates/lesam_ctrl.spice
+.include $ROOT/build/gates/lesam_ctrl_cells.spice
 .include $ROOT/spice/lesam.spice
 .include $ROOT/benches/harness.spice
 

@@ -4,6 +4,7 @@
 import sys
 
 from aging import AgingError, print_fingers, simulate
+from current import prestart
 
 
 def readings(prefix=""):
@@ -14,6 +15,7 @@ def readings(prefix=""):
 
 
 def main():
+    prestart()
     try:
         fresh, aged = readings()
     except AgingError as error:

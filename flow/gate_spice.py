@@ -23,6 +23,29 @@ def subckt_ports(text):
     return ports
 
 
+def subckt_texts(text, kinds):
+    """The kit's .subckt blocks of the given cells, as the kit writes them; a missing cell is an error."""
+    blocks = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1] if words[1] in kinds else None
+            if current:
+                blocks[current] = []
+        if current:
+            blocks[current].append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                current = None
+    missing = sorted(set(kinds) - set(blocks))
+    if missing:
+        raise NetlistError(f"no .subckt in the kit's cell netlist for {', '.join(missing)}")
+    unended = [kind for kind, lines in blocks.items() if lines[-1].split()[:1] == [] or lines[-1].split()[0].lower() != ".ends"]
+    if unended:
+        raise NetlistError(f"no .ends for {', '.join(sorted(unended))}")
+    return [blocks[kind] for kind in sorted(kinds)]
+
+
 def rtl_port(spice_name):
     """RTL port and bit behind a pin of the d_cosim subcircuit."""
     name = spice_name.lower()
@@ -112,20 +135,30 @@ def build(design, top, kit_ports, pins):
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: gate_spice.py SYNTH.json KIT_CELLS.spice PINS.spice OUT.spice", file=sys.stderr)
+    if len(argv) not in (5, 6):
+        print("usage: gate_spice.py SYNTH.json KIT_CELLS.spice PINS.spice OUT.spice [OUT_CELLS.spice]", file=sys.stderr)
         return 2
-    json_path, kit_path, pins_path, out_path = (Path(arg) for arg in argv[1:])
+    json_path, kit_path, pins_path, out_path = (Path(arg) for arg in argv[1:5])
+    cells_path = Path(argv[5]) if len(argv) == 6 else None
     try:
         design = json.loads(json_path.read_text())
-        kit_ports = subckt_ports(kit_path.read_text())
+        kit_text = kit_path.read_text()
+        kit_ports = subckt_ports(kit_text)
         pins = subckt_ports(pins_path.read_text()).get("lesam_ctrl")
         if not pins:
             raise NetlistError(f"no subcircuit lesam_ctrl in {pins_path}")
         lines = build(design, "lesam_ctrl", kit_ports, pins)
+        kinds = {line.split()[-1] for line in lines}
+        blocks = subckt_texts(kit_text, kinds) if cells_path else []
     except (NetlistError, OSError, ValueError, KeyError) as error:
         print(f"gate_spice: {error}", file=sys.stderr)
         return 1
+
+    if cells_path:
+        text = [f"* the kit's cells that lesam_ctrl uses, copied by flow/gate_spice.py from {kit_path.name}", ""]
+        for block in blocks:
+            text += block + [""]
+        cells_path.write_text("\n".join(text))
 
     text = [f"* lesam_ctrl in sky130_fd_sc_hd cells, written by flow/gate_spice.py from {json_path.name}", ""]
     text.append(f".subckt lesam_ctrl {' '.join(pins)}")

@@ -95,3 +95,34 @@ def test_command_fails_on_garbled_json(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not out.exists()
+
+
+def test_cell_blocks_of_the_used_cells():
+    text = (CASES / "cells.spice").read_text()
+    blocks = gate_spice.subckt_texts(text, {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1"})
+    assert [block[0].split()[1] for block in blocks] == ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1"]
+    assert all(block[-1].lower().startswith(".ends") for block in blocks)
+    assert any(line.startswith("+") for line in blocks[0])
+
+
+def test_cell_missing_from_the_kit_fails():
+    text = (CASES / "cells.spice").read_text()
+    with pytest.raises(gate_spice.NetlistError, match="sky130_fd_sc_hd__xor2_1"):
+        gate_spice.subckt_texts(text, {"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__xor2_1"})
+
+
+def test_cell_without_ends_fails():
+    text = (CASES / "cells.spice").read_text()
+    cut = text[:text.rindex(".ends")]
+    with pytest.raises(gate_spice.NetlistError, match="no .ends"):
+        gate_spice.subckt_texts(cut, {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__nand2_1"})
+
+
+def test_cell_file_written_with_the_netlist(tmp_path):
+    out, cells = tmp_path / "gates.spice", tmp_path / "cells.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "gate_spice.py"), str(CASES / "small.json"),
+                             str(CASES / "cells.spice"), str(CASES / "pins.spice"), str(out), str(cells)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    written = cells.read_text()
+    assert written.count(".subckt") == 2 and written.count(".ends") == 2
