@@ -10,7 +10,8 @@ vsup vdd 0 {vdd}
 .control
 save v(vdd) i(vsup) v(xdut.out_s) v(xdut.xcore.gate_s) v(xdut.core_en_a) v(done)
 + v(xdut.c0_a) v(xdut.c1_a) v(xdut.c2_a) v(xdut.c3_a) v(xdut.c4_a) v(xdut.c5_a)
-tran 10n 85u
+* CORE_EN rises 39.6 us after EN at every corner, so the run ends 1.4 us after it
+tran 10n 81u
 let isup = -i(vsup)
 let sense_vsg = v(xdut.out_s) - v(xdut.xcore.gate_s)
 meas tran relaxed_a avg isup from=10u to=19u
@@ -28,14 +29,14 @@ print relaxed_na relaxed_vsg_mv stress_na stress_vsg_v stress_drop_mv
 * a logic left unreset or stuck draws too little, so the settle count and the applied code are checked
 let core_en_rel = v(xdut.core_en_a)/v(vdd)
 meas tran core_en_t when core_en_rel=0.5 rise=1
-meas tran c0_v find v(xdut.c0_a) at=84u
-meas tran c1_v find v(xdut.c1_a) at=84u
-meas tran c2_v find v(xdut.c2_a) at=84u
-meas tran c3_v find v(xdut.c3_a) at=84u
-meas tran c4_v find v(xdut.c4_a) at=84u
-meas tran c5_v find v(xdut.c5_a) at=84u
+meas tran c0_v find v(xdut.c0_a) at=80.5u
+meas tran c1_v find v(xdut.c1_a) at=80.5u
+meas tran c2_v find v(xdut.c2_a) at=80.5u
+meas tran c3_v find v(xdut.c3_a) at=80.5u
+meas tran c4_v find v(xdut.c4_a) at=80.5u
+meas tran c5_v find v(xdut.c5_a) at=80.5u
 let done_abs = abs(v(done))
-meas tran done_max max done_abs from=40u to=85u
+meas tran done_max max done_abs from=40u to=81u
 let half = supply_v/2
 let code_applied = (c0_v gt half) + 2*(c1_v gt half) + 4*(c2_v gt half) + 8*(c3_v gt half) + 16*(c4_v gt half) + 32*(c5_v gt half)
 let core_en_us = 1e6*core_en_t - 40
