@@ -1125,3 +1125,121 @@ this machine is about 1.3 to 1.6 times slower under a full load than the one
 that ran 89fca1f. Scaled by that, the run would be about 680 CPU minutes
 there. No lever was tried in this pass; the budget stays open in
 ``signoff/pending`` (``ci_cpu``).
+
+Sign-off run past two hours
+---------------------------
+
+The CI run of commit fbf7231 stopped at its limit of 7200 s: the whole
+``lesam`` configuration's rows took 6898 s there, and the planted faults,
+which signoff runs after them, did not finish. The clean-clone run of
+fb16d3a here took 8389 s for the rows and 453 s for the faults.
+
+signoff starts the runs of a configuration in the order of its rows,
+locked rows first, and fills every core. The file times of that run's
+folders give each run's start and length, and a list schedule of those
+lengths in that order reproduces the run (140.0 minutes against 139.8).
+Two things set the length. The CPU of all runs divided by eight is 132
+minutes. The ``current`` bench comes after the 60 trim searches, so it
+started at 56.5 minutes and its one run, the burst with the logic as kit
+gates, took 72 minutes, which ended the rows at 128.7 minutes.
+
+Where a whole-circuit run spends its time was measured with ``rusage all``
+on copies of the run folders, one run at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Accepted points a us
+     - Newton iterations an accepted point
+     - Load time an iteration
+   * - trim, d_cosim logic, 0 to 60 us
+     - 396
+     - 5.3
+     - 0.58 ms
+   * - stress, logic as kit gates, EN low, 0 to 10 us
+     - 195
+     - 4.3
+     - 12.3 ms
+   * - current, logic as kit gates, 0 to 10 us (EN at 2 us)
+     - 417
+     - 5.7
+     - 11.5 ms
+
+In every run about 100 points a us are the 10 ns largest step between the
+clock edges, and the rest sit in the 15 ns after each clock edge, about 75
+points an edge, where the nonoverlap outputs and the switched-capacitor
+switches change. The 2896 transistors of the gate netlist make each
+iteration about 20 times as long, and add few points of their own.
+
+The following changes keep every reading and cut the CPU or move the
+longest run to the start:
+
+* Identical runs are taken once. A command bench's run is kept, under
+  ``spec/.reuse`` of the signoff run, by the digest of its deck, its
+  ``.spiceinit`` and the corner's header and cell netlist without their
+  comment lines, and a bench that asks for the same run reads the kept
+  output, or waits while it runs. The ``model`` bench's two gain runs are
+  the ``gain`` bench's, the ``digital`` and ``digital_held`` benches'
+  trim is the ``function`` bench's, and their model block runs and the
+  ``model_step`` bench's bias run are the ``model`` bench's. The
+  ``ripple`` figures are measured in the ``gain`` bench's unshifted run,
+  which is the old ripple deck with the shift applied as zero. A deck
+  that writes waveforms is always run. The ``model`` bench at tt, run
+  after ``gain`` into one folder by hand, took 109 s in place of about 10
+  minutes, with every figure as in the fb16d3a run, and the ripple figures
+  came out as there (0.0139148 and 0.0140791 mV).
+* The burst-current run at tt is started by the ``gain`` bench, the first
+  that signoff starts, in a whole run of ``signoff/lesam.toml``; the
+  ``current`` bench, now a command bench on the same deck, takes its
+  output. The deck includes the kit cells that the gate netlist uses,
+  which ``flow/gate_spice.py`` writes beside it.
+* The stress bench ends 1.4 us after CORE_EN (81 us in place of 85 us),
+  and the own rows are ordered so that the stress and digital benches
+  start before the block benches' 120 sample runs.
+
+With the lengths of the fb16d3a run less the runs now taken once, the same
+schedule gives 127 minutes on eight cores, where the CPU of 976 minutes
+sets the length, and 97 minutes on twelve, where the burst-current run
+started first would otherwise end the rows at 107. The sign-off CPU stays
+far above its budget (``ci_cpu`` in ``signoff/pending``).
+
+Levers tried in this pass and not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Time ratio
+     - Change of the readings
+     - Kept
+   * - ``abstol`` 1e-11, and 1e-10 (20 us of the trim deck at tt)
+     - 0.97 and 0.95
+     - not read
+     - no
+   * - 10 ns step in place of 5 ns in ``blk_bias`` (fast, sample 11, the
+       worst ``bias_settle``)
+     - not timed
+     - settle 39.09 to 38.93 us, I0 12.31 to 12.37 nA, shunt at code 0
+       804.9 to 801.2 nA
+     - no
+   * - device bypass in the burst-current deck (0 to 3 us)
+     - 0.91
+     - burst 17.41 to 17.46 uA, largest 1 us mean 19.56 to 16.79 uA
+     - no
+   * - stress bench with EN low for 20 us in place of 40 us (tt)
+     - 0.85
+     - stress-mode current 61.87 to 62.37 nA, relaxed 61.56 to 61.38 nA,
+       the rest unchanged
+     - no: the stress window is not settled 5 us after STRESS_EN
+   * - trim deck ending at 150 us in place of 155 us (the fb16d3a
+       waveforms, 60 samples)
+     - 0.97
+     - residual offset up to 33 uV
+     - no
+   * - the comparator's offset search in a deck of its own for the
+       20-sample row, without the decision and kickback run (tt, two
+       samples)
+     - 0.90
+     - none (0.58118 and -0.35633 mV both ways)
+     - no: three CPU minutes for a second deck
