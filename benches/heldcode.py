@@ -7,7 +7,7 @@ from pathlib import Path
 
 from aging import AgingError, simulate
 
-READ_DECK = Path("benches/function_read.sp")
+READ_DECK = Path("benches/gain.sp")
 READ_TEMPS = (0, 27, 70)
 
 
