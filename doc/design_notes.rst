@@ -1184,7 +1184,10 @@ longest run to the start:
   trim is the ``function`` bench's, and their model block runs and the
   ``model_step`` bench's bias run are the ``model`` bench's. The
   ``ripple`` figures are measured in the ``gain`` bench's unshifted run,
-  which is the old ripple deck with the shift applied as zero. A deck
+  which is the old ripple deck with the shift applied as zero, and the
+  ``function`` bench reads at the stored code on the ``gain`` bench's
+  deck, so at code 32, the stored code at every corner, its reading is
+  the gain bench's 30 mV run (30.6912 mV at tt both ways). A deck
   that writes waveforms is always run. The ``model`` bench at tt, run
   after ``gain`` into one folder by hand, took 109 s in place of about 10
   minutes, with every figure as in the fb16d3a run, and the ripple figures
