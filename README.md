@@ -136,7 +136,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `make gain-sweep` | the reading change at 10, 20, 45 and 60 mV of shift at the three corners, written into `doc/lesam_gain_sweep.csv` |
 | `make core-only` | the whole-circuit benches at tt with the core alone drawn, for the comparison in `doc/design_review.rst` |
 | `make heldcode` | trim at 27 C, then the zero reading with that code held at 0, 27 and 70 C |
-| `make gates` | the logic synthesised by Yosys on sky130_fd_sc_hd, as a SPICE netlist of kit cells for the `current` and `stress` benches (part of `make all`) |
+| `make gates` | the logic synthesised by Yosys on sky130_fd_sc_hd, as a SPICE netlist of kit cells for the `current` and `stress` benches, with the kit cells it uses in a file beside it (part of `make all`) |
 | `make flow` | the logic through the stock OpenROAD flow at the slow and fast corners, as the `flow` bench runs it |
 | `make weights` | the weights of the DAC unit current from the kit's devices: VBE of the pnp, I R2 of the resistor loop and the R3 segment count that makes the step flat from 0 to 70 C |
 | `make step-before` | the `step` bench at the three corners on the commit before the weighted reference (a288a3f), written into `doc/lesam_step_before.csv` for the step plot |
