@@ -1246,3 +1246,53 @@ Levers tried in this pass and not kept:
      - 0.90
      - none (0.58118 and -0.35633 mV both ways)
      - no: three CPU minutes for a second deck
+
+The clean-clone run of commit 38e1381 (``.ci/run``, empty HOME, 8 cores)
+took 99 minutes and 695 CPU minutes of user time: the rows 5451 s, the
+faults 442 s. Every figure of ``spec/values.csv`` came out as in the
+fb16d3a run (634 values, equal to the digits printed; the ripple and
+burst figures are now printed to six digits by their command benches).
+The burst-current run started in the ``gain`` bench at 0 minutes and
+ended at 53, and the ``current`` bench, started at 40 minutes, waited 13
+minutes for it. The trim searches took 4.3 minutes each in place of 6.6,
+on the same machine, so the shorter run also carried less of the load
+penalty that eight searches side by side pay. Time by bench from the file
+times of each run folder, as before (the ``current`` line is its wait):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - ``trim`` (20 samples at each corner)
+     - 60
+     - 256.6
+   * - ``stress`` (logic as kit gates)
+     - 3
+     - 102.2
+   * - ``blk_bias``
+     - 60
+     - 78.1
+   * - ``gain`` (with the burst-current run at tt)
+     - 3
+     - 65.4
+   * - ``enable``, ``supply``
+     - 6
+     - 76.0
+   * - ``digital``, ``digital_held``, ``function``
+     - 7
+     - 50.6
+   * - ``blk_strongarm``
+     - 60
+     - 24.9
+   * - ``current`` (waiting for the kept run)
+     - 1
+     - 13.0
+   * - ``startup``, ``model``, ``step``, ``ripple``, ``flow``,
+       ``stability``, ``model_step``, ``logic``
+     - 20
+     - 27.6
+   * - the planted faults
+     - 8
+     - 16.3

@@ -30,7 +30,7 @@ Rows with mismatch run 20 fixed-seed samples at each corner. The crossings that 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit fb16d3a with an empty HOME: the four block configurations and `signoff run signoff/lesam.toml` all ended SIGNOFF PASS (44 rows and the three stretch rows met, six planted faults caught, 133 tests passed), and `signoff/pending` held only R20, the multi-site monitor's fault, which is not built yet. The run took 149 minutes on 8 cores and 1069 CPU minutes, against the specification's aim of 30 minutes and a budget of 400 CPU minutes that it misses by far; `signoff/pending` now lists that budget as `ci_cpu`, and `doc/design_notes.rst` gives the time by bench. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the core, the trim DAC, the low-pass and the comparator as extracted by Magic (capacitance only; the DAC's, low-pass's and comparator's parallel units merged) and the bias, the switched-capacitor resistor, the non-overlap generator and the reading segment as schematics, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
+The figures below come from one run of `.ci/run` on a clean clone of commit fb16d3a with an empty HOME: the four block configurations and `signoff run signoff/lesam.toml` all ended SIGNOFF PASS (44 rows and the three stretch rows met, six planted faults caught, 133 tests passed), and `signoff/pending` held only R20, the multi-site monitor's fault, which is not built yet. The run took 149 minutes on 8 cores and 1069 CPU minutes. A second clean-clone run at commit 38e1381, where identical runs of different benches are taken once and the longest run starts first, gave the same figures (all 634 values of `spec/values.csv` equal, to the printed digits) in 99 minutes and 695 CPU minutes, still against the specification's aim of 30 minutes and a budget of 400 CPU minutes; `signoff/pending` lists that budget as `ci_cpu`, and `doc/design_notes.rst` gives the time by bench. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the core, the trim DAC, the low-pass and the comparator as extracted by Magic (capacitance only; the DAC's, low-pass's and comparator's parallel units merged) and the bias, the switched-capacitor resistor, the non-overlap generator and the reading segment as schematics, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
 
 | row | limit | result | corners | from |
 |---|---|---|---|---|
