@@ -377,6 +377,22 @@ def simulate(deck, params=None, tag=None, cell="lesam_core", net="OUT_S", timeou
     return figures
 
 
+def report(bench, run, names):
+    """Call run() for one simulation's figures and print the named ones; a failed run or a missing
+    figure is a line on stderr and exit code 1."""
+    try:
+        figures = run()
+        lines = [f"{name} = {figures[name]:.6g}" for name in names]
+    except AgingError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    except KeyError as missing:
+        print(f"{bench}: no figure {missing} in the run", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def print_fingers(figures):
     """Echo the sense fingers' delvto of a shifted run, where the bench measures."""
     for name in sorted(figures):

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from aging import AgingError, simulate
+from aging import AgingError, report, reuse_folder, simulate
 
 DECK = "benches/current.sp"
 FIGURES = ("burst_ua", "steady_ua", "peak_1us_ua")
@@ -25,9 +25,8 @@ def prestart():
     bench, which is dispatched first, calls this; the current bench then takes the kept output.
     Outside a whole run, or at another corner, nothing is run.
     """
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    whole_run = folder.parent.parent.name == "spec" and folder.parents[2].name == "lesam" \
-        and folder.parents[3] == (Path.cwd() / "build" / "signoff").resolve()
+    store = reuse_folder(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    whole_run = store is not None and store.parent.parent == (Path.cwd() / "build" / "signoff" / "lesam").resolve()
     if not whole_run or os.environ.get("SIGNOFF_CORNER") != "tt":
         return
     try:
@@ -38,18 +37,7 @@ def prestart():
 
 
 def main():
-    try:
-        figures = burst_run()
-        lines = [f"{name} = {figures[name]:.6g}" for name in FIGURES]
-    except AgingError as error:
-        print(f"current: {error}", file=sys.stderr)
-        return 1
-    except KeyError as missing:
-        print(f"current: no figure {missing} in the run", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
+    return report("current", burst_run, FIGURES)
 
 if __name__ == "__main__":
     sys.exit(main())

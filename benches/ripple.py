@@ -3,22 +3,11 @@
 
 import sys
 
-from aging import AgingError, simulate
+from aging import report, simulate
 
 
 def main():
-    try:
-        figures = simulate("benches/gain.sp", {"shift": 0}, tag="fresh")
-        lines = [f"{name} = {figures[name]:.6g}" for name in ("vout_pp_mv", "vrep_pp_mv")]
-    except AgingError as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        return 1
-    except KeyError as missing:
-        print(f"ripple: no figure {missing} in the run", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
+    return report("ripple", lambda: simulate("benches/gain.sp", {"shift": 0}, tag="fresh"), ("vout_pp_mv", "vrep_pp_mv"))
 
 if __name__ == "__main__":
     sys.exit(main())

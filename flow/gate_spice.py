@@ -25,24 +25,26 @@ def subckt_ports(text):
 
 def subckt_texts(text, kinds):
     """The kit's .subckt blocks of the given cells, as the kit writes them; a missing cell is an error."""
-    blocks = {}
+    blocks, ended = {}, set()
     current = None
     for line in text.splitlines():
         words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1:
             current = words[1] if words[1] in kinds else None
             if current:
                 blocks[current] = []
         if current:
             blocks[current].append(line)
-            if words[:1] and words[0].lower() == ".ends":
+            if first == ".ends":
+                ended.add(current)
                 current = None
     missing = sorted(set(kinds) - set(blocks))
     if missing:
         raise NetlistError(f"no .subckt in the kit's cell netlist for {', '.join(missing)}")
-    unended = [kind for kind, lines in blocks.items() if lines[-1].split()[:1] == [] or lines[-1].split()[0].lower() != ".ends"]
+    unended = sorted(set(blocks) - ended)
     if unended:
-        raise NetlistError(f"no .ends for {', '.join(sorted(unended))}")
+        raise NetlistError(f"no .ends for {', '.join(unended)}")
     return [blocks[kind] for kind in sorted(kinds)]
 
 

@@ -285,3 +285,20 @@ def test_decks_that_write_waveforms_are_not_reused():
     assert aging.WRITES_FILES.search(".control\ntran 10n 1u\nwrdata enable.dat v(vout)\n.endc\n")
     assert aging.WRITES_FILES.search(".control\n  WRITE out.raw\n.endc\n")
     assert not aging.WRITES_FILES.search(".control\ntran 10n 1u\nprint v(vout)\n* wrdata in a comment\n.endc\n")
+
+
+def test_report_prints_the_named_figures(capsys):
+    assert aging.report("bench", lambda: {"b": 2.5, "a": 1e-3, "c": 7}, ("a", "b")) == 0
+    assert capsys.readouterr().out == "a = 0.001\nb = 2.5\n"
+
+
+def test_report_fails_on_a_missing_figure_or_a_failed_run(capsys):
+    assert aging.report("bench", lambda: {"a": 1}, ("a", "b")) == 1
+    assert "bench: no figure 'b'" in capsys.readouterr().err
+
+    def failed():
+        raise aging.AgingError("simulation failed")
+
+    assert aging.report("bench", failed, ("a",)) == 1
+    captured = capsys.readouterr()
+    assert "bench: simulation failed" in captured.err and captured.out == ""
