@@ -3,6 +3,8 @@
 
 Directives in the .control section: `*@age shift 30m` (or the name of a
 .param of the deck) writes each finger's recorded delvto minus the shift,
+`*@age shift 30m xcore1 xcore3` only in those instances and the recorded
+value in the others,
 `*@age print` prints each finger's delvto. A reset drops every alter and
 BSIM4 reads delvto only when an analysis starts, so a shift goes right before
 each analysis that needs it. A deck with d_cosim holds one analysis, since
@@ -237,6 +239,20 @@ def shift_value(deck_text, token):
         return param_value(deck_text, token)
 
 
+def chosen_devices(devices, instances):
+    """The fingers inside the named instances (any level of the path), or all of them when none is
+    named; a name that holds no finger is an error. The others are written back unshifted."""
+    if not instances:
+        return set(devices)
+    chosen = set()
+    for instance in instances:
+        inside = {device for device in devices if instance in device.split(".")[1:-2]}
+        if not inside:
+            raise AgingError(f"no sense finger inside an instance {instance}")
+        chosen |= inside
+    return chosen
+
+
 def expand(deck_text, devices):
     record = [f"let age_delvto0_{index} = @{device}[delvto]" for index, device in enumerate(devices)]
     out = []
@@ -246,10 +262,12 @@ def expand(deck_text, devices):
         if directive[:1] == ["*@age"]:
             if not recorded:
                 raise AgingError("an *@age directive stands outside the .control section")
-            if directive[1:2] == ["shift"] and len(directive) == 3:
+            if directive[1:2] == ["shift"] and len(directive) >= 3:
                 shift = shift_value(deck_text, directive[2])
+                chosen = chosen_devices(devices, directive[3:])
                 for index, device in enumerate(devices):
-                    out.append(f"alter @{device}[delvto] = age_delvto0_{index} - {shift!r}")
+                    value = f"age_delvto0_{index} - {shift!r}" if device in chosen else f"age_delvto0_{index}"
+                    out.append(f"alter @{device}[delvto] = {value}")
             elif directive[1:] == ["print"]:
                 for index, device in enumerate(devices):
                     out.append(f"let age_delvto_{index} = @{device}[delvto]")
@@ -285,7 +303,9 @@ def run(deck, workdir, cell, net, substitutions, timeout, params=None, tag=None,
     if params:
         deck_text = set_params(deck_text, params)
     netlist_text = Path(netlist).read_text()
-    devices = find_finger_devices(deck_text, netlist_text, cell, net)
+    # a deck with no shift or print directive needs no sense finger (the logic alone)
+    aged = any(line.strip().lower().startswith("*@age") for line in deck_text.splitlines())
+    devices = find_finger_devices(deck_text, netlist_text, cell, net) if aged else []
     for token, (drain, gate) in (shunts or {}).items():
         if token not in deck_text:
             raise AgingError(f"no {token} in the deck")

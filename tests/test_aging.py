@@ -302,3 +302,41 @@ def test_report_fails_on_a_missing_figure_or_a_failed_run(capsys):
     assert aging.report("bench", failed, ("a",)) == 1
     captured = capsys.readouterr()
     assert "bench: simulation failed" in captured.err and captured.out == ""
+
+
+FOUR_SITES = [f"m.xdut.xcore{site}.x{finger}.msky130_fd_pr__pfet_01v8" for site in range(4) for finger in (6, 35)]
+
+
+def test_shift_named_instances_only():
+    deck = "t\n.control\n*@age shift 30m xcore3\ntran 1n 1u\n.endc\n"
+    lines = aging.expand(deck, FOUR_SITES).splitlines()
+    alters = [line for line in lines if line.startswith("alter")]
+    assert len(alters) == 8
+    shifted = [line for line in alters if line.endswith("- 0.03")]
+    assert shifted == [f"alter @{FOUR_SITES[6]}[delvto] = age_delvto0_6 - 0.03",
+                       f"alter @{FOUR_SITES[7]}[delvto] = age_delvto0_7 - 0.03"]
+    assert f"alter @{FOUR_SITES[0]}[delvto] = age_delvto0_0" in alters
+
+
+def test_shift_of_two_instances_and_of_all():
+    deck = "t\n.control\n*@age shift 30m xcore0 xcore2\ntran 1n 1u\n*@age shift 30m\n.endc\n"
+    alters = [line for line in aging.expand(deck, FOUR_SITES).splitlines() if line.startswith("alter")]
+    first, second = alters[:8], alters[8:]
+    assert [line.endswith("- 0.03") for line in first] == [True, True, False, False, True, True, False, False]
+    assert all(line.endswith("- 0.03") for line in second)
+
+
+def test_shift_of_an_instance_without_fingers_fails():
+    deck = "t\n.control\n*@age shift 30m xcore4\n.endc\n"
+    with pytest.raises(aging.AgingError):
+        aging.expand(deck, FOUR_SITES)
+    # a device name is not an instance
+    with pytest.raises(aging.AgingError):
+        aging.expand("t\n.control\n*@age shift 30m x6\n.endc\n".replace("x6", "msky130_fd_pr__pfet_01v8"), FOUR_SITES)
+
+
+def test_deck_without_directive_needs_no_finger(tmp_path):
+    result, figures = run_deck(tmp_path, "plain.sp", netlist="no_finger.spice")
+    assert result.returncode == 0, result.stderr
+    assert figures["age_fingers"] == [0]
+    assert figures["half_v"][0] == pytest.approx(0.9)
