@@ -30,7 +30,7 @@ build/xschem:
 clean:
 	rm -rf build
 
-ctrl: build/ctrl/lesam_ctrl.vvp
+ctrl: build/ctrl/lesam_ctrl.vvp build/ctrl/lesam_ms_ctrl.vvp
 
 build/ctrl/lesam_ctrl.vvp: rtl/lesam_ctrl.sv rtl/lesam_ctrl_cosim.sv
 	mkdir -p build/ctrl
@@ -51,6 +51,33 @@ logic: build/tb/lesam_ctrl_tb.vvp
 build/tb/lesam_ctrl_tb.vvp: rtl/lesam_ctrl.sv tb/lesam_ctrl_tb.sv
 	mkdir -p build/tb
 	iverilog -g2012 -s lesam_ctrl_tb -o $@ $^
+
+# the multi-site logic, lesam_ctrl inside lesam_ms_ctrl; its gate netlist takes the cell
+# settings of the one-site gates below
+.PHONY: logic-ms
+
+build/ctrl/lesam_ms_ctrl.vvp: rtl/lesam_ctrl.sv rtl/lesam_ms_ctrl.sv rtl/lesam_ms_ctrl_cosim.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -s lesam_ms_ctrl_cosim -o $@ $^
+
+logic-ms: build/tb/lesam_ms_ctrl_tb.vvp
+	vvp -n build/tb/lesam_ms_ctrl_tb.vvp
+
+build/tb/lesam_ms_ctrl_tb.vvp: rtl/lesam_ctrl.sv rtl/lesam_ms_ctrl.sv tb/lesam_ms_ctrl_tb.sv
+	mkdir -p build/tb
+	iverilog -g2012 -s lesam_ms_ctrl_tb -o $@ $^
+
+gates: build/gates/lesam_ms_ctrl.spice build/gates/lesam_ms_ctrl_cells.spice
+
+build/gates/lesam_ms_ctrl.json: rtl/lesam_ctrl.sv rtl/lesam_ms_ctrl.sv
+	mkdir -p build/gates
+	yosys -q -l build/gates/lesam_ms_ctrl_yosys.log -p "read_slang $^ --top lesam_ms_ctrl; synth -flatten -top lesam_ms_ctrl; \
+	    dfflibmap -liberty $(CELL_LIB) $(DONT_USE); abc -liberty $(CELL_LIB) $(DONT_USE); opt_clean -purge; \
+	    tee -o build/gates/lesam_ms_ctrl_stat.txt stat -liberty $(CELL_LIB); write_json $@"
+
+build/gates/lesam_ms_ctrl.spice build/gates/lesam_ms_ctrl_cells.spice &: build/gates/lesam_ms_ctrl.json flow/gate_spice.py spice/lesam_ms_ctrl.spice
+	$(PYTHON) flow/gate_spice.py --top lesam_ms_ctrl $< $(CELL_SPICE) spice/lesam_ms_ctrl.spice \
+	    build/gates/lesam_ms_ctrl.spice build/gates/lesam_ms_ctrl_cells.spice
 
 # gate netlist of the logic for the current bench, in the kit's cells
 CELL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -146,6 +173,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+build/layout/lesam_ms_sites.gds: build/layout/lesam_core.gds build/layout/lesam_site.gds
+
 # the drawn blocks side by side, in the order of the signal path
 PLOTTED := $(filter $(LAYOUTS),$(patsubst %,build/layout/%.gds,lesam_core lesam_trimdac lesam_lpf lesam_strongarm))
 
@@ -187,3 +216,25 @@ model-records: all
 	signoff sim $(CONFIG) step --corner tt -j 1 --out $(MODEL_DIR)/step
 	$(PYTHON) model/nbti_sweep.py $(MODEL_DIR)/model/spec/model/tt/model_params.json doc/model_nbti.csv doc/model_nbti.png
 	$(PYTHON) model/heldcode_drift.py $(MODEL_DIR)/model/spec/model/tt/model_params.json $(MODEL_DIR)/step/spec/step/tt/run.log doc/model_heldcode.csv
+
+# the multi-site configuration, whole, outside CI: about 420 CPU minutes, which does not fit CI's two
+# hours beside signoff/lesam.toml (signoff/pending, ms_cpu); one bench of it with
+# make bench-NAME CONFIG=benches/lesam_ms.toml
+.PHONY: ms-signoff ms-records plot-ms
+
+ms-signoff: all
+	signoff run benches/lesam_ms.toml
+
+# four sites under different stress duty from the model, with the site switches' share of the
+# ms_dc bench at tt, written into doc/
+ms-records: all
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_DIR)/model
+	signoff sim benches/lesam_ms.toml ms_dc --corner tt --samples 0 -j 1 --out $(MODEL_DIR)/ms_dc
+	$(PYTHON) model/ms_sweep.py $(MODEL_DIR)/model/spec/model/tt/model_params.json \
+	    $(MODEL_DIR)/ms_dc/spec/ms_dc/tt/command.log doc/model_ms_sites.csv doc/model_ms_sites.png
+
+# the four cores with their sites beside the shared blocks
+plot-ms: doc/lesam_ms_layout.png
+
+doc/lesam_ms_layout.png: build/layout/lesam_ms_sites.gds $(PLOTTED) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $@ build/layout/lesam_ms_sites.gds $(filter-out build/layout/lesam_core.gds,$(PLOTTED))

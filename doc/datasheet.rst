@@ -585,3 +585,51 @@ Curves
 The plots are made by ``make plots RUN=build/signoff/lesam`` from the
 folder of a whole sign-off run (``doc/plot_datasheet.py``), the NBTI plot by
 the model's own target and the layout by ``make plot``.
+
+Multi-site configuration
+------------------------
+
+lesam_ms reads four sites, each a drawn ``lesam_core`` with its own trim
+resistor pair, one at a time through one shared bias, trim DAC, reading
+segment, low-pass pair, comparator and logic. Each site joins the readout
+through ``lesam_site``: T switches in series with the DAC's sinks and from
+its FIN nodes to the shared ladder inputs, and switches that pass NB and PB
+to its core only while it is selected. An unselected core therefore stays
+in the one-site stress state through every burst of another site.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - SITE[1:0]
+     - input
+     - site of the next burst, sampled at the first CLK edge after EN rises
+   * - AUTO
+     - input
+     - 1: each burst takes the next site in turn (0, 1, 2, 3, 0 after
+       reset) instead of SITE
+   * - SITE_OUT[1:0]
+     - output
+     - site being read, held until the next burst; between bursts every
+       site is cut off from the shared lines
+
+Every other pin is that of lesam. The host trims each site once with
+STRESS_EN low, stores the four codes and applies the selected site's code
+on CODE_IN. The rows of ``benches/lesam_ms.toml``, which runs outside CI
+(``make ms-signoff``), and the figures measured so far are listed in the
+README's section on the multi-site configuration.
+
+.. figure:: model_ms_sites.png
+
+   Four sites stressed for all, half, a quarter and a tenth of the time,
+   read through one output: model, with the one-site parameters of the
+   ``model`` bench and the site switches' share from the ``ms_dc`` bench at
+   tt (``make ms-records``).
+
+.. figure:: lesam_ms_layout.png
+
+   The four drawn cores with their site leaves (98.8 by 275.5 um, not routed
+   between the cells) beside the shared trim DAC, low-pass and comparator
+   (``make plot-ms``).

@@ -1296,3 +1296,120 @@ times of each run folder, as before (the ``current`` line is its wait):
    * - the planted faults
      - 8
      - 16.3
+
+Site mux leakage
+----------------
+
+The plan put one pfet_01v8_lvt at minimum length between each site's FIN
+and the shared ladder input. Off in an unselected site, with FIN at VDD and
+the ladder near 1 V, such a device leaks 305 nA at ff, 1.98 V, 70 C
+(review R35), and the three unselected sites' leakage flows through the
+selected site's R_T, which would move the reading by millivolts. A single
+8/2 lvt device still leaks 1.0 nA, and a regular pfet_01v8 is 1.9 MOhm on
+at slow. Every site switch is now a T switch: an 8/2 lvt device with its
+well on FIN, a 4/0.35 lvt device at the shared node, and an nfet that holds
+the middle at VSS when off, so the device at the shared node sees 1 V of
+reverse gate drive. Each shared node takes 0.06 pA from an unselected site
+at ff, 70 C (``site_leak_pa`` prints 2.07 pA a side at fast, most of it the
+simulator's gmin).
+
+A series nfet in the DAC path
+-----------------------------
+
+An nfet switch in series with the DAC's sinks, gate at VDD, works as a
+source follower at slow (ss, 1.62 V, 0 C): FIN sits near 0.91 V, so the
+switch drops 100 to 380 mV, and that drop follows the supply. The sinks'
+output current changes by about 9 nA for 100 mV at their drains, so the
+reading would move by close to 1 mV over the supply range. The DAC-path
+switch is the same pfet T switch as the mux, which drops 43 mV at 2.3 uA at
+slow, well inside the sinks' saturation margin.
+
+Unselected cores with the bias on
+---------------------------------
+
+In lesam the stress state always comes with the bias off. In lesam_ms the
+bias runs for the selected site, so an unselected core in its stress state
+would draw 2 x 100 nA through its I_B sinks and pull the twin's drain to
+VSS (review R38). Each lesam_site now passes NB and PB to its own core only
+while selected, and holds them at VSS and VDD otherwise, which is the
+one-site stress state; the core is unchanged. The PB pass device is a
+pfet_01v8 4/0.35 with its well on the switched line: an lvt device leaks
+1.8 nA into PB when off at fast, and a regular device with its well on VDD
+needs 0.9 to 5.5 MOhm to pass PB at slow, where PB sits at 0.97 V. PBS
+follows PB with a 113 ns time constant at slow (1.6 pF of I_P gates).
+
+A source line without its node
+------------------------------
+
+A first stress deck for lesam_ms read 5.35 uA at tt. Its CODE_IN5 source
+had lost its second node, so the pin floated through the harness's 1 kOhm
+and the gate-level logic's input stage conducted. With the node given, the
+gate-level run reads 157.9 nA.
+
+Results across analyses in the control language
+------------------------------------------------
+
+A vector made with ``let`` after an ``op`` belongs to that analysis's plot,
+so the next ``op`` cannot read it, and an indexed assignment into a plot
+other than the current one fails ("Error getting index"). The dc bench of
+lesam_ms makes its result vectors in the ``const`` plot before the first
+analysis, which every later plot sees and writes.
+
+Stress and burst current of lesam_ms from two runs
+--------------------------------------------------
+
+A whole-circuit run with the logic as kit gates makes every time step about
+twenty times dearer (about an hour of CPU for the one-site burst). The
+lesam_ms benches add two runs instead: the whole circuit with the logic in
+d_cosim, whose output buffers are kit cells and draw their current, and the
+gate netlist alone under the same pin waveforms with its output lines
+loaded. In stress mode at tt the two add to 159.6 nA (140.9 and 18.6 nA),
+and one run with the gate netlist in the whole circuit reads 157.9 nA; the
+sum counts the output buffers' edges twice, so it is the larger.
+
+Whole-circuit cost of four cores
+--------------------------------
+
+A lesam_ms transient costs about 2.1 times as much CPU a simulated
+microsecond as lesam: over the first 8 us of a burst at tt, 2.2 ms a Newton
+iteration against 1.0 ms, with the same number of iterations (3093 circuit
+equations against 1946). The three unselected cores and their sites are
+static, but every device is evaluated at every iteration. A burst of 50 us
+took 193 s (391 accepted time points a microsecond).
+
+lesam_ms sign-off time
+----------------------
+
+The multi-site rows need, per corner, five sample runs of a per-site trim
+(145 us) and a fresh enable of the aged site with an analog and a digital
+reading (171 us), which took 10.2 and 9.7 minutes at tt with four other
+simulations on the machine. With the site change (11 minutes a corner), the
+burst current (7 minutes for the whole circuit with the logic in d_cosim and
+23 for the gate netlist alone), the stress current (5 minutes a corner), the
+dc bench (3 minutes for everything) and the site-switch fault (the site
+change again at three corners), the configuration comes to about 420 CPU
+minutes, against its budget of 90. Beside lesam's 695 that does not fit CI's
+two hours on 8 cores, so ``benches/lesam_ms.toml`` runs outside CI
+(``make ms-signoff``). Levers tried on whole-circuit runs at tt, none kept:
+a largest time step of 20 or 50 ns in place of the 10 ns output step cut the
+Newton iterations of the first 8 us by 3 and 5%; ``xtrtol`` 14 in place of 7
+cut those of the gain bench's 102 us run by 12% with the reading unchanged
+(30.6912 mV), but doubled the printed ripple (8.8 to 18.0 uV), which is then
+the time step's and not the circuit's.
+
+Shared lines held at VDD between bursts
+---------------------------------------
+
+The first logic kept the last site joined to the shared DAC outputs and
+ladder inputs between bursts. In stress mode that site's FIN nodes sit at
+VDD, so the shared lines did too, and the unselected sites' T switches then
+had their shared-side lvt device at zero gate drive with the full supply
+across it to the middle node, which the off switch holds at VSS. At ff,
+1.98 V, 70 C the stress current was 3.31 uA (``ms_stress``) and the selected
+site's OUT_S sat 7.4 mV below VDD. The site register still keeps the last
+site for SITE_OUT, but the switches' one-hot select is now cleared while EN
+is low and loaded at the first clock edge of a burst, so every site is cut
+off between bursts: 674.5 nA at fast, with a stress drop of 0.065 mV. The
+ladders then float low between bursts and are charged from the new site's
+FIN at VDD within a few microseconds of the burst's first edge, long before
+CORE_EN.

@@ -608,6 +608,104 @@ the covering runs in the last column are the project's.
      - The input pair is W/L 4/4 in weak inversion.
      - ``dac_step`` over 20 samples (mismatch of every device).
 
+Review of the multi-site monitor before it was built
+----------------------------------------------------
+
+A review that started from the specification and the changed plan alone (the
+plan's multi-site section with the circuit, logic and rows as they were to
+be built) read the multi-site monitor before any of it was drawn, worked its
+cases by hand and ran single-device decks on the kit's models. Those decks
+are not kept in the project, so the figures in the second column are as the
+review reported them; the covering runs in the last column are the
+project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - An off mux pfet_01v8_lvt at its shortest length leaks 305 nA from
+       an unselected site's FIN (at VDD) into the ladder at ff, 1.98 V,
+       70 C; three sites give 0.91 uA a side through the selected R_T, and
+       one sigma of threshold mismatch moves it by 69 nA, about 6 mV of
+       reading against the 0.1 mV budget.
+     - serious
+     - Every site switch is a T switch of two pfet_01v8_lvt in series (8/2
+       with its well on FIN, then 4/0.35) with an nfet holding the middle
+       at VSS when off, so the device at the shared node sees 1 V of
+       reverse gate drive: 0.06 pA into each shared node at ff, 70 C.
+     - ``site_leak_pa`` (``signoff/lesam_site.toml``); ``ms_leakage`` over
+       mismatch samples at the fast corner.
+   * - R36
+     - The rows need about twice their 90 CPU minutes at 1.7 s of CPU a
+       simulated microsecond, and more on four extracted cores.
+     - serious
+     - Crosstalk, leakage and the switches' drift run at dc on the bias
+       fixture (3 CPU minutes for the three corners with samples); one
+       command bench a sample trims one site and then reads it aged, giving
+       the trim, function, gain and digital rows from one pair of runs; the
+       stress and burst currents add the whole circuit with the logic in
+       d_cosim to the gate netlist alone. Not enough: a lesam_ms transient
+       costs 2.1 times lesam's CPU a microsecond, and a sample takes about
+       20 CPU minutes.
+     - Unmet: about 420 CPU minutes from the benches run one at a time at
+       tt; the configuration runs outside CI (``ms_cpu`` in
+       ``signoff/pending``).
+   * - R37
+     - ``ms_function`` (25.75 to 34.25 mV) accepts a site gain of 0.87.
+     - minor
+     - A row ``ms_gain``, 27 to 33 mV: the aged reading less the reading
+       after the site's trim, at the same code.
+     - ``ms_gain`` over samples at every corner.
+   * - R38
+     - The unselected cores stay in their stress state while the bias runs
+       for another site, so their I_B sinks draw 0.6 uA and pull the
+       twin's drain to VSS, a state the one-site core never sees.
+     - minor
+     - Each site switches its core's NB to VSS and PB to VDD while
+       unselected, which is the one-site stress state; the core is not
+       changed.
+     - ``site_bias_level_uv`` and ``site_bias_leak_pa`` of
+       ``signoff/lesam_site.toml``; ``ms_stress_current``.
+   * - R39
+     - res_high_po 0.35/32 is 35.8 to 37.1 kOhm from 0 to 70 C, not the
+       33 kOhm of the plan's budgets, so the leakage allowance is 2.7 nA.
+     - minor
+     - Each site's R_T pair is drawn as the low-pass's R_T, so the step is
+       the one-site step; budgets taken at 37 kOhm.
+     - ``ms_digital`` on each site; ``site_leak_pa``.
+   * - R40
+     - A reset during a burst could leave the register on site 0 while the
+       host applies another site's code.
+     - minor
+     - RST_N clears the register, the counter and the flag that marks the
+       register loaded, so the register loads again at the first clock
+       edge with EN high.
+     - ``ms_logic_failures``: a reset during a burst, SEL and CORE_EN
+       checked against SITE every cycle.
+   * - R41
+     - The plan's pin list had no STRESS_EN for the per-site SENSE_ON.
+     - note
+     - STRESS_EN is a pin of lesam_ms and of its logic, as of lesam;
+       SENSE_ON is the core's existing pin, so lesam_core is unchanged.
+     - ``ms_logic_failures`` (every unselected SENSE_ON equal to
+       STRESS_EN every cycle).
+   * - R42
+     - Found afterwards by the ``ms_stress`` run at fast: with the last
+       site kept joined between bursts, its FIN at VDD held the shared
+       lines at VDD, and the unselected sites' off T switches drew 3.31 uA
+       to VSS in stress mode.
+     - serious
+     - The switches' select is cleared while EN is low and loaded at the
+       first clock edge of a burst; SITE_OUT keeps the last site.
+     - ``ms_stress_current`` (674.5 nA at fast); ``ms_logic_failures``
+       (sel checked against the model every cycle, none between bursts).
+
 Crossings
 ---------
 

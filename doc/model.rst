@@ -358,6 +358,35 @@ With the PTAT step before the weighted reference the same record gave a worst
 analog drift of 0.99 mV at 0 C and 1.61 mV at 70 C. A one-code change of DRIFT
 comes from the quantisation of two nearest-code searches, not from the step.
 
+Four sites
+^^^^^^^^^^
+
+``model/lesam_ms_model.py`` holds four copies of the one-site reading, each
+with its own offset o_k and its own stored code c_k found by the model's
+search with no shift. The site switches add a share that the model takes as
+linear in the DAC current about code 31.5:
+
+.. code-block:: text
+
+    reading_k = gain * shift_k + o_k - correction(c_k) + mux_mv(c_k)
+    mux_mv(c) = mux_end_mv * (c - 31.5) / 31.5
+
+mux_end_mv is the four-site reading less the one-site reading at code 63,
+less the same at code 32, at 1.8 V and 27 C on the bias fixture (the
+``ms_dc`` bench prints it as ``mux_end_mv``; -0.048 mV at tt), and the
+``ms_mux_drift`` row bounds its change over supply and temperature. A site
+stressed for a fraction d of the time collects d t of stress in a time t
+and follows the DC law at that stress time, so its shift is d^(1/4) times
+that of a site stressed all the time. Recovery between stress periods is
+not credited, which makes the shift of a part-time site an upper bound.
+
+``make ms-records`` writes ``doc/model_ms_sites.csv`` and
+``doc/model_ms_sites.png``: four sites at the model's offset, stressed at
+1.8 V and 27 C with duties of 1, 0.5, 0.25 and 0.1, read in turn. After
+1e7 s the reading of the site stressed a tenth of the time has moved by
+29.5 mV (DRIFT 23), against 52.4 mV (DRIFT 42) for the site stressed all the
+time.
+
 What the model leaves out
 -------------------------
 

@@ -54,7 +54,7 @@ def rtl_port(spice_name):
     match = re.fullmatch(r"c(\d)", name)
     if match:
         return "code_applied", int(match.group(1))
-    match = re.fullmatch(r"(code_in|code_out|drift)(\d)", name)
+    match = re.fullmatch(r"(code_in|code_out|drift|core_en|sense_on|sel|site|site_out)(\d)", name)
     if match:
         return match.group(1), int(match.group(2))
     return name, 0
@@ -137,8 +137,12 @@ def build(design, top, kit_ports, pins):
 
 
 def main(argv):
+    top = "lesam_ctrl"
+    if len(argv) > 2 and argv[1] == "--top":
+        top, argv = argv[2], argv[:1] + argv[3:]
     if len(argv) not in (5, 6):
-        print("usage: gate_spice.py SYNTH.json KIT_CELLS.spice PINS.spice OUT.spice [OUT_CELLS.spice]", file=sys.stderr)
+        print("usage: gate_spice.py [--top MODULE] SYNTH.json KIT_CELLS.spice PINS.spice OUT.spice [OUT_CELLS.spice]",
+              file=sys.stderr)
         return 2
     json_path, kit_path, pins_path, out_path = (Path(arg) for arg in argv[1:5])
     cells_path = Path(argv[5]) if len(argv) == 6 else None
@@ -146,10 +150,10 @@ def main(argv):
         design = json.loads(json_path.read_text())
         kit_text = kit_path.read_text()
         kit_ports = subckt_ports(kit_text)
-        pins = subckt_ports(pins_path.read_text()).get("lesam_ctrl")
+        pins = subckt_ports(pins_path.read_text()).get(top)
         if not pins:
-            raise NetlistError(f"no subcircuit lesam_ctrl in {pins_path}")
-        lines = build(design, "lesam_ctrl", kit_ports, pins)
+            raise NetlistError(f"no subcircuit {top} in {pins_path}")
+        lines = build(design, top, kit_ports, pins)
         kinds = {line.split()[-1] for line in lines}
         blocks = subckt_texts(kit_text, kinds) if cells_path else []
     except (NetlistError, OSError, ValueError, KeyError) as error:
@@ -157,15 +161,15 @@ def main(argv):
         return 1
 
     if cells_path:
-        text = [f"* the kit's cells that lesam_ctrl uses, copied by flow/gate_spice.py from {kit_path.name}", ""]
+        text = [f"* the kit's cells that {top} uses, copied by flow/gate_spice.py from {kit_path.name}", ""]
         for block in blocks:
             text += block + [""]
         cells_path.write_text("\n".join(text))
 
-    text = [f"* lesam_ctrl in sky130_fd_sc_hd cells, written by flow/gate_spice.py from {json_path.name}", ""]
-    text.append(f".subckt lesam_ctrl {' '.join(pins)}")
+    text = [f"* {top} in sky130_fd_sc_hd cells, written by flow/gate_spice.py from {json_path.name}", ""]
+    text.append(f".subckt {top} {' '.join(pins)}")
     text += lines
-    text.append(".ends lesam_ctrl")
+    text.append(f".ends {top}")
     out_path.write_text("\n".join(text) + "\n")
     print(f"{out_path}: {len(lines)} cells")
     return 0

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import shutil
@@ -8,9 +9,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
-PLATFORM_PATH = Path("sky130hd") / "lesam_ctrl" / "base"
 CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "lesam_ctrl.sdc"
 THREADS = "2"
+
+# sources of each design; lesam_ctrl runs on flow/config.mk as it stands, and every other design on
+# a copy of it and of the SDC with its own name and sources
+DESIGNS = {
+    "lesam_ctrl": ["rtl/lesam_ctrl.sv"],
+    "lesam_ms_ctrl": ["rtl/lesam_ctrl.sv", "rtl/lesam_ms_ctrl.sv"],
+}
 
 
 class FlowError(Exception):
@@ -53,6 +61,31 @@ def corner_libraries(config, pdk_root):
     return {corner.lower(): Path(pdk_root) / folder[0] / name for corner, name in names}
 
 
+def work_folder(design):
+    return WORK if design == "lesam_ctrl" else WORK.with_name(f"flow_{design}")
+
+
+def replace_once(pattern, replacement, text, what):
+    changed, count = re.subn(pattern, lambda match: replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise FlowError(f"{what}: expected one match of '{pattern}', found {count}")
+    return changed
+
+
+def design_config(design, config, sdc, sdc_path):
+    """config.mk and SDC texts of a design, derived from those of lesam_ctrl."""
+    if design not in DESIGNS:
+        raise FlowError(f"unknown design {design}, known: {', '.join(DESIGNS)}")
+    sources = " ".join(f"$(LESAM_ROOT)/{source}" for source in DESIGNS[design])
+    config = replace_once(r"^export DESIGN_NAME = lesam_ctrl$", f"export DESIGN_NAME = {design}", config,
+                          "config.mk design name")
+    config = replace_once(r"^export VERILOG_FILES = .*$", f"export VERILOG_FILES = {sources}", config,
+                          "config.mk sources")
+    config = replace_once(r"^export SDC_FILE = .*$", f"export SDC_FILE = {sdc_path}", config, "config.mk SDC")
+    sdc = replace_once(r"^current_design lesam_ctrl$", f"current_design {design}", sdc, "SDC design")
+    return config, sdc
+
+
 def corner_figures(corner, text):
     if re.search(r"^\[ERROR", text, re.MULTILINE):
         raise FlowError(f"openroad reported an error at the {corner} corner")
@@ -83,30 +116,46 @@ def figures(corner_logs, drc_report, route_log):
     return result
 
 
-def time_corner(corner, library, results):
+def time_corner(corner, library, results, work):
     env = dict(os.environ, RESULTS_DIR=str(results), LESAM_LIB=str(library))
-    log = WORK / f"slack_{corner}.log"
+    log = work / f"slack_{corner}.log"
     run(["openroad", "-exit", "-no_init", "-threads", THREADS, str(ROOT / "flow" / "slack.tcl")],
         log, env)
     return log.read_text(errors="replace")
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="the logic through the stock OpenROAD flow")
+    parser.add_argument("--design", default="lesam_ctrl", choices=sorted(DESIGNS))
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    design = arguments(argv).design
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
+    work = work_folder(design)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
 
-    libraries = corner_libraries(CONFIG.read_text(), os.environ.get("PDK_ROOT", "/opt/pdk"))
-    run(["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
-         f"WORK_HOME={WORK}", f"LESAM_ROOT={ROOT}", f"NUM_CORES={THREADS}", "finish"],
-        WORK / "flow.log")
+    config = CONFIG
+    if design != "lesam_ctrl":
+        config, sdc = work / "config.mk", work / f"{design}.sdc"
+        config_text, sdc_text = design_config(design, CONFIG.read_text(), SDC.read_text(), sdc)
+        config.write_text(config_text)
+        sdc.write_text(sdc_text)
 
-    results = WORK / "results" / PLATFORM_PATH
-    reports = WORK / "reports" / PLATFORM_PATH
-    logs = WORK / "logs" / PLATFORM_PATH
+    libraries = corner_libraries(config.read_text(), os.environ.get("PDK_ROOT", "/opt/pdk"))
+    run(["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={config}",
+         f"WORK_HOME={work}", f"LESAM_ROOT={ROOT}", f"NUM_CORES={THREADS}", "finish"],
+        work / "flow.log")
 
-    corner_logs = {corner: time_corner(corner, library, results) for corner, library in libraries.items()}
+    platform_path = Path("sky130hd") / design / "base"
+    results = work / "results" / platform_path
+    reports = work / "reports" / platform_path
+    logs = work / "logs" / platform_path
+
+    corner_logs = {corner: time_corner(corner, library, results, work) for corner, library in libraries.items()}
     drc_report = reports / "5_route_drc.rpt"
     if not drc_report.is_file():
         raise FlowError(f"no routing DRC report {drc_report}")

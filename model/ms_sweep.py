@@ -70,10 +70,12 @@ def plot(path, rows):
         axes.set_xlabel("time (s)")
         axes.grid(True, which="major", linewidth=0.4)
     analog.axhline(SIMULATED_MV, color="grey", linewidth=0.8)
+    analog.text(1.5, SIMULATED_MV * 1.05, "largest simulated shift", fontsize=7, color="grey")
     analog.set_ylabel("VOUT - VREP change (mV)")
     digital.set_ylabel("DRIFT (codes)")
     analog.legend(fontsize=7, loc="upper left")
-    figure.suptitle(f"lesam_ms model, four sites stressed at {STRESS_V} V, {TEMP_C} C under different duty",
+    figure.suptitle(f"lesam_ms model, four sites stressed at {STRESS_V} V, {TEMP_C} C under different duty "
+                    "(NBTI law with PTM constants)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)

@@ -65,3 +65,49 @@ def test_corner_library_missing_fails():
     config = (ROOT / "flow" / "config.mk").read_text().replace("export FAST_LIB_FILES", "FAST_LIBRARY")
     with pytest.raises(run_flow.FlowError):
         run_flow.corner_libraries(config, "/pdk")
+
+
+CONFIG = (ROOT / "flow" / "config.mk").read_text()
+SDC = (ROOT / "flow" / "lesam_ctrl.sdc").read_text()
+
+
+def test_default_design_unchanged():
+    assert run_flow.arguments([]).design == "lesam_ctrl"
+    assert run_flow.work_folder("lesam_ctrl") == run_flow.WORK
+    assert run_flow.work_folder("lesam_ms_ctrl") != run_flow.WORK
+
+
+def test_unknown_design_refused():
+    with pytest.raises(SystemExit):
+        run_flow.arguments(["--design", "lesam_ms"])
+    with pytest.raises(run_flow.FlowError):
+        run_flow.design_config("lesam_ms", CONFIG, SDC, Path("/w/lesam_ms.sdc"))
+
+
+def test_multi_site_config():
+    config, sdc = run_flow.design_config("lesam_ms_ctrl", CONFIG, SDC, Path("/w/lesam_ms_ctrl.sdc"))
+    lines = config.splitlines()
+    assert "export DESIGN_NAME = lesam_ms_ctrl" in lines
+    assert ("export VERILOG_FILES = $(LESAM_ROOT)/rtl/lesam_ctrl.sv $(LESAM_ROOT)/rtl/lesam_ms_ctrl.sv"
+            in lines)
+    assert "export SDC_FILE = /w/lesam_ms_ctrl.sdc" in lines
+    assert run_flow.corner_libraries(config, "/pdk") == run_flow.corner_libraries(CONFIG, "/pdk")
+    assert sdc.splitlines()[0] == "current_design lesam_ms_ctrl"
+    assert sdc.replace("lesam_ms_ctrl", "lesam_ctrl") == SDC
+    assert len(lines) == len(CONFIG.splitlines())
+
+
+@pytest.mark.parametrize("config, sdc", [
+    (CONFIG.replace("export DESIGN_NAME = lesam_ctrl", "export DESIGN_NAME = other"), SDC),
+    (CONFIG.replace("export SDC_FILE", "SDC_FILE"), SDC),
+    (CONFIG + "export VERILOG_FILES = extra.sv\n", SDC),
+    (CONFIG, SDC.replace("current_design lesam_ctrl", "")),
+])
+def test_multi_site_config_from_a_changed_file_fails(config, sdc):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.design_config("lesam_ms_ctrl", config, sdc, Path("/w/lesam_ms_ctrl.sdc"))
+
+
+def test_design_sources_exist():
+    for sources in run_flow.DESIGNS.values():
+        assert all((ROOT / source).is_file() for source in sources)

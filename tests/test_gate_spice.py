@@ -126,3 +126,60 @@ def test_cell_file_written_with_the_netlist(tmp_path):
     assert result.returncode == 0, result.stderr
     written = cells.read_text()
     assert written.count(".subckt") == 2 and written.count(".ends") == 2
+
+
+MS_PINS = ("VDD VSS CLK EN RST_N TRIM_START READ_START STRESS_EN AUTO SITE0 SITE1 CMP "
+           "CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5 "
+           "CORE_EN0 CORE_EN1 CORE_EN2 CORE_EN3 SENSE_ON0 SENSE_ON1 SENSE_ON2 SENSE_ON3 "
+           "SEL0 SEL1 SEL2 SEL3 C0 C1 C2 C3 C4 C5 XU RD CMP_CLK "
+           "CODE_OUT0 CODE_OUT1 CODE_OUT2 CODE_OUT3 CODE_OUT4 CODE_OUT5 DONE "
+           "DRIFT0 DRIFT1 DRIFT2 DRIFT3 DRIFT4 DRIFT5 DRIFT6 READ_DONE RANGE SITE_OUT0 SITE_OUT1").split()
+
+
+@pytest.mark.parametrize("pin, port", [
+    ("CORE_EN", ("core_en", 0)),
+    ("CORE_EN3", ("core_en", 3)),
+    ("SENSE_ON2", ("sense_on", 2)),
+    ("SEL1", ("sel", 1)),
+    ("SITE1", ("site", 1)),
+    ("SITE_OUT1", ("site_out", 1)),
+    ("AUTO", ("auto", 0)),
+])
+def test_multi_site_pin_to_port(pin, port):
+    assert gate_spice.rtl_port(pin) == port
+
+
+def test_multi_site_cosim_pins():
+    pins = gate_spice.subckt_ports((ROOT / "spice" / "lesam_ms_ctrl.spice").read_text())["lesam_ms_ctrl"]
+    assert pins == MS_PINS
+    bits = [gate_spice.rtl_port(pin) for pin in pins if pin not in ("VDD", "VSS")]
+    assert len(set(bits)) == len(bits)
+    widths = {}
+    for port, _ in bits:
+        widths[port] = widths.get(port, 0) + 1
+    assert widths["core_en"] == widths["sense_on"] == widths["sel"] == 4
+    assert widths["site"] == widths["site_out"] == 2
+
+
+def test_top_named_on_the_command_line(tmp_path):
+    out, cells = tmp_path / "gates.spice", tmp_path / "cells.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "gate_spice.py"), "--top", "lesam_ms_ctrl",
+                             str(CASES / "ms_small.json"), str(CASES / "cells.spice"), str(CASES / "ms_pins.spice"),
+                             str(out), str(cells)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
+    assert ".subckt lesam_ms_ctrl VDD VSS CLK RST_N SITE0 SITE1 SEL0 SEL1 SITE_OUT0" in lines
+    assert lines[-1] == ".ends lesam_ms_ctrl"
+    assert "x1 SEL0 SEL1 VSS VSS VDD VDD SITE_OUT0 sky130_fd_sc_hd__nand2_1" in lines
+    assert "x3 CLK SITE1 RST_N VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__dfrtp_1" in lines
+
+
+def test_default_top_is_not_the_multi_site_one(tmp_path):
+    out = tmp_path / "gates.spice"
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "gate_spice.py"), str(CASES / "ms_small.json"),
+                             str(CASES / "cells.spice"), str(CASES / "ms_pins.spice"), str(out)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no subcircuit lesam_ctrl" in result.stderr
+    assert not out.exists()

@@ -116,6 +116,53 @@ The whole circuit takes the drawn DAC, low-pass and comparator from signoff's ex
 
 *DAC step at 0, 27 and 70 C at the three corners, with the schematic bias and the extracted DAC: dashed, the PTAT step of commit a288a3f before the weighted reference (`make step-before`); solid, the weighted step of the `step` bench in the clean-clone run of fb16d3a.*
 
+## Multi-site configuration (lesam_ms)
+
+lesam_ms is a second top level of the IP (`spice/lesam_ms.spice`) that monitors four places of a chip through one readout. Each site is a drawn lesam_core with its own trim resistor pair, and the four sites share the bias, the switched-capacitor resistor, the trim DAC and reading segment, the two low-pass ladders, the comparator and the logic. A site joins the readout through `lesam_site`, a drawn leaf with the site's R_T pair (drawn as the low-pass's R_T), two T switches in series with the DAC's sinks, two T switches from its FIN nodes to the shared ladder inputs, where no DC current flows, and two switches that give its core the bias lines only while it is selected. An unselected site's core therefore sits in exactly the one-site stress state (NB at VSS, PB at VDD, OUT held at VDD) through every burst of another site, and its sense device stays under stress. Each T switch is two pfet_01v8_lvt in series with an nfet holding their middle at VSS when off, so the device at a shared node sees 1 V of reverse gate drive when its site is unselected.
+
+```
+              ┌ core 0 ─ OUT_S0/OUT_T0 ─ site 0 (R_T pair, T switches, bias switches) ┐
+ NB, PB ──────┼ core 1 ─ OUT_S1/OUT_T1 ─ site 1                                        ├─ DS, DT ─ trimdac, readseg
+ (shared)     ┼ core 2 ─ OUT_S2/OUT_T2 ─ site 2                                        │
+              └ core 3 ─ OUT_S3/OUT_T3 ─ site 3                                        ┴─ LS, LT ─ lpf ─► VOUT, VREP ─ strongarm
+ SITE[1:0], AUTO, EN ──► lesam_ms_ctrl (lesam_ctrl, site register, round-robin counter) ─ SEL[3:0], CORE_EN[3:0], SENSE_ON[3:0]
+                                                                                        └─► SITE_OUT[1:0]
+```
+
+The logic is lesam_ctrl inside `rtl/lesam_ms_ctrl.sv`, which adds the site register and the round-robin counter. At the first CLK edge after EN rises, the register loads SITE (AUTO low) or the counter (AUTO high), and the counter then holds the loaded site plus one, so bursts with AUTO high read sites 0, 1, 2, 3, 0 and so on after reset. SITE_OUT keeps the site until the next burst, but every site is cut off from the shared lines between bursts, because a stressed site's FIN nodes sit at VDD and would hold the shared lines there across the other sites' off switches. RST_N returns the register to site 0. Production trim runs once for each site with STRESS_EN low, and the host stores the four codes and applies the selected site's code on CODE_IN at every later burst.
+
+| pin | direction | description |
+|---|---|---|
+| all pins of lesam | | as in the one-site IP |
+| SITE[1:0] | input | site of the next burst, sampled at the first CLK edge after EN rises; a change while EN is high waits for the next burst |
+| AUTO | input | 1: each burst takes the next site in turn instead of SITE |
+| SITE_OUT[1:0] | output | site being read, from the first CLK edge of the burst until the next burst |
+
+Its configuration, `benches/lesam_ms.toml`, holds the locked corners and runs only what differs from lesam. A whole run of it takes about 420 CPU minutes (15 mismatch samples of a per-site trim and an aged reading at about 20 CPU minutes each, since a lesam_ms transient costs 2.1 times as much a simulated microsecond as lesam), which does not fit CI's two hours beside `signoff/lesam.toml`, so it runs outside CI by `make ms-signoff`, and `signoff/pending` lists it as `ms_cpu`. That whole run has not been made yet. The figures below come from `signoff sim` of its benches one at a time at the typical corner (the sites bench with the nominal device, which trims and reads site 0), of the dc bench at the three corners with five mismatch samples, and of the logic bench and flow. The cores, sites, DAC, low-pass and comparator are extracted, the rest is schematic.
+
+| row | limit | result | where |
+|---|---|---|---|
+| ms_function, reading of a 30 mV shift on the site that the sample trimmed (sample N trims site (N - 1) mod 4), fresh enable with its stored code | 25.75 to 34.25 mV | 30.69 mV (site 0) | tt |
+| ms_gain, that reading less the site's reading after its trim | 27 to 33 mV | 30.05 mV | tt |
+| ms_trim, residual offset after a per-site trim (stretch 3 mV) | at most 6 mV | 0.64 mV | tt |
+| ms_digital, DRIFT of the 30 mV shift | 22 to 26 codes | 24 | tt |
+| ms_valid_time, fresh enable of the aged site | at most 150 us | 49.8 us | tt |
+| ms_site_change, valid time of site 3 after a burst on site 2 | at most 150 us | 49.8 us | tt |
+| ms_auto, ms_site_order, SITE_OUT in manual and AUTO bursts | 0 errors | 0 | tt |
+| ms_crosstalk, change of site 0's reading when site 3 is aged by 30 mV and the reverse, dc on the bias fixture | at most 0.1 mV | 0.045 uV worst | tt, slow, fast, 5 samples each |
+| ms_leakage, reading of an aged site 0 with the three stressed sites joined against cut off, dc | at most 0.1 mV | 0.019 uV worst | fast, 5 samples |
+| ms_mux_drift, change of the four-site reading less the one-site reading at codes 0 and 63 over 1.62 to 1.98 V and 0 to 70 C, less that at code 32, dc | at most 0.3 mV | 0.0075 mV | tt |
+| ms_stress_current, EN low, four sites stressed, logic as kit gates | at most 1000 nA | 674.5 nA at fast (609.9 and 64.6 nA); 159.6 nA at tt before every site was cut off between bursts (one run with the gate netlist in the whole circuit, 157.9 nA) | fast, tt |
+| ms_burst_current, from EN to the end of the reading (100 us), logic as kit gates | at most 20 uA | 10.89 uA (9.24 whole circuit with the logic in d_cosim, 1.64 gate netlist alone) | tt |
+
+![Four sites aging under different duty](doc/model_ms_sites.png)
+
+*Four sites stressed at 1.8 V and 27 C for all, half, a quarter and a tenth of the time, read one at a time through the shared readout: the change of VOUT minus VREP and DRIFT from the model (`model/lesam_ms_model.py`), with the one-site model's parameters from the `model` bench at tt and the site switches' share from the `ms_dc` bench at tt (`make ms-records`). A part-time site ages by the DC law at its accumulated stress time, with no credit for recovery; the NBTI constants are the PTM ones of `doc/model.rst`, not SKY130's.*
+
+![Four cores with their sites](doc/lesam_ms_layout.png)
+
+*The four drawn cores, each with its site leaf on its left (lesam_site, 38.6 by 60.1 um), placed at a 70 um pitch (`layout/lesam_ms_sites.tcl`, 98.8 by 275.5 um), beside the shared trim DAC, low-pass (placed twice) and comparator at one scale (`make plot-ms`). The placement is not routed between the cells.*
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind (the tools below are part of that machine):
@@ -125,7 +172,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, the four drawn blocks' layouts and their extraction, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
 | `make test` | the same set-up, then the project's own tests (`pytest`), as `.ci/run` calls it |
 
-`.ci/run` installs what it uses, builds everything from source (netlists, logic, layouts and their extraction), runs `signoff run` whole on the four drawn blocks' configurations (`signoff/lesam_core.toml`, `lesam_trimdac.toml`, `lesam_lpf.toml`, `lesam_strongarm.toml`) and then on `signoff/lesam.toml`, prints `signoff/pending`, and runs `make test`.
+`.ci/run` installs what it uses, builds everything from source (netlists, logic, layouts and their extraction), runs `signoff run` whole on the five drawn blocks' configurations (`signoff/lesam_core.toml`, `lesam_trimdac.toml`, `lesam_lpf.toml`, `lesam_strongarm.toml`, `lesam_site.toml`), then on `signoff/lesam.toml` and `signoff/lesam_ms.toml`, prints `signoff/pending`, and runs `make test`.
 
 | target | what it does |
 |---|---|
