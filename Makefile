@@ -69,11 +69,16 @@ build/tb/lesam_ms_ctrl_tb.vvp: rtl/lesam_ctrl.sv rtl/lesam_ms_ctrl.sv tb/lesam_m
 
 gates: build/gates/lesam_ms_ctrl.spice build/gates/lesam_ms_ctrl_cells.spice
 
+# a clkbuf_8 drives the gated clock, because the and2_0 that abc picks for the clock gate, with every
+# flip-flop on it, gave edges slow enough for the settle count to run 7 cycles early at transistor level
 build/gates/lesam_ms_ctrl.json: rtl/lesam_ctrl.sv rtl/lesam_ms_ctrl.sv
 	mkdir -p build/gates
 	yosys -q -l build/gates/lesam_ms_ctrl_yosys.log -p "read_slang $^ --top lesam_ms_ctrl; synth -flatten -top lesam_ms_ctrl; \
-	    dfflibmap -liberty $(CELL_LIB) $(DONT_USE); abc -liberty $(CELL_LIB) $(DONT_USE); opt_clean -purge; \
+	    read_liberty -lib $(CELL_LIB); dfflibmap -liberty $(CELL_LIB) $(DONT_USE); \
+	    setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK; clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A; \
+	    abc -liberty $(CELL_LIB) $(DONT_USE); opt_clean -purge; \
 	    tee -o build/gates/lesam_ms_ctrl_stat.txt stat -liberty $(CELL_LIB); write_json $@"
+	@grep -q sky130_fd_sc_hd__clkbuf_8 build/gates/lesam_ms_ctrl_stat.txt || { echo "no clock buffer in $@"; rm -f $@; exit 1; }
 
 build/gates/lesam_ms_ctrl.spice build/gates/lesam_ms_ctrl_cells.spice &: build/gates/lesam_ms_ctrl.json flow/gate_spice.py spice/lesam_ms_ctrl.spice
 	$(PYTHON) flow/gate_spice.py --top lesam_ms_ctrl $< $(CELL_SPICE) spice/lesam_ms_ctrl.spice \

@@ -1413,3 +1413,25 @@ off between bursts: 674.5 nA at fast, with a stress drop of 0.065 mV. The
 ladders then float low between bursts and are charged from the new site's
 FIN at VDD within a few microseconds of the burst's first edge, long before
 CORE_EN.
+
+Multi-site logic wider than d_cosim's port
+------------------------------------------
+
+With the per-site lines, lesam_ms_ctrl has 39 outputs, and one 39-bit output
+vector hung ngspice at time 0: d_cosim's Icarus interface takes at most 32
+bits a port. The wrapper ``lesam_ms_ctrl_cosim`` has two output vectors, the
+twelve site lines and the other 27 outputs, each packed most significant bit
+first as before.
+
+Weak clock driver in the multi-site gate netlist
+------------------------------------------------
+
+Yosys drove the gated clock of lesam_ms_ctrl from one and2_0 cell with its
+61 flip-flops on it. At transistor level the slow clock edges let the
+settle count end 7 cycles early (CORE_EN 36.10 us after EN instead of
+39.60 us). The multi-site gate rule now maps that net to a clkbuf_8 and
+fails if none is there; a transistor-level run then gives 39.60 us. The
+one-site gate netlist has the same and2_0 with 52 flip-flops and gives
+39.63 us in the stress bench (``gates_settle``); it is not changed. The
+first multi-site current and stress figures in the README were taken with
+the netlist before the buffer.

@@ -30,7 +30,7 @@ Rows with mismatch run 20 fixed-seed samples at each corner. The crossings that 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit fb16d3a with an empty HOME: the four block configurations and `signoff run signoff/lesam.toml` all ended SIGNOFF PASS (44 rows and the three stretch rows met, six planted faults caught, 133 tests passed), and `signoff/pending` held only R20, the multi-site monitor's fault, which is not built yet. The run took 149 minutes on 8 cores and 1069 CPU minutes. A second clean-clone run at commit 38e1381, where identical runs of different benches are taken once and the longest run starts first, gave the same figures (all 634 values of `spec/values.csv` equal, to the printed digits) in 99 minutes and 695 CPU minutes, still against the specification's aim of 30 minutes and a budget of 400 CPU minutes; `signoff/pending` lists that budget as `ci_cpu`, and `doc/design_notes.rst` gives the time by bench. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the core, the trim DAC, the low-pass and the comparator as extracted by Magic (capacitance only; the DAC's, low-pass's and comparator's parallel units merged) and the bias, the switched-capacitor resistor, the non-overlap generator and the reading segment as schematics, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
+The figures below come from one run of `.ci/run` on a clean clone of commit fb16d3a with an empty HOME: the four block configurations and `signoff run signoff/lesam.toml` all ended SIGNOFF PASS (44 rows and the three stretch rows met, six planted faults caught, 133 tests passed), and `signoff/pending` held only R20, the multi-site monitor's fault, which is not built yet. The run took 149 minutes on 8 cores and 1069 CPU minutes. A second clean-clone run at commit 38e1381, where identical runs of different benches are taken once and the longest run starts first, gave the same figures (all 634 values of `spec/values.csv` equal, to the printed digits) in 99 minutes and 695 CPU minutes, still against the specification's aim of 30 minutes and a budget of 400 CPU minutes; `signoff/pending` lists that budget as `ci_cpu`, and `doc/design_notes.rst` gives the time by bench. A third at commit 9908b92, with the site leaf's configuration added to the run and the multi-site configuration kept out of it, again gave all 634 values equal, in 96 minutes and 637 CPU minutes. A reading is the mean of VOUT minus VREP from 90 to 100 us after EN. Whole-circuit benches simulate the core, the trim DAC, the low-pass and the comparator as extracted by Magic (capacitance only; the DAC's, low-pass's and comparator's parallel units merged) and the bias, the switched-capacitor resistor, the non-overlap generator and the reading segment as schematics, which signoff reports as "on the schematic". The model's figures come from the Python model with its parameters simulated by the `model` bench at the same corner, and the logic's timing from its routed layout in the stock OpenROAD flow. Where a row covers several corners or samples, the range and the worst value are given. The datasheet is `doc/datasheet.rst`, and the model is described in `doc/model.rst`.
 
 | row | limit | result | corners | from |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ Six planted faults were caught in that run: a sense finger's well tie left out o
 
 ## Drawn blocks
 
-Four blocks are drawn in Magic Tcl with the kit's device generators and wired by hand, one script a block under `layout/`. Each passes DRC in KLayout and Magic and LVS in its own configuration of kind analog, with one row on the block alone from its own fixture bench, and the whole circuit simulates it as extracted (capacitance only). The bias, the switched-capacitor resistor, the non-overlap generator and the reading segment are simulated as schematics with estimated wire loads.
+Five blocks are drawn in Magic Tcl with the kit's device generators and wired by hand, one script a block under `layout/`. Each passes DRC in KLayout and Magic and LVS in its own configuration of kind analog, with its own rows on the block alone from its own fixture bench, and the whole circuit simulates it as extracted (capacitance only; lesam_site in lesam_ms only). The bias, the switched-capacitor resistor, the non-overlap generator and the reading segment are simulated as schematics with estimated wire loads.
 
 | block | size (um) | area (um2) | extracted wiring (fF) | matching | own row |
 |---|---|---|---|---|---|
@@ -91,6 +91,7 @@ Four blocks are drawn in Magic Tcl with the kit's device generators and wired by
 | lesam_trimdac | 152.8 x 127.8 | 19517 | 1155 | 8 by 8 unit array in a ring of 36 dummies, each binary group common-centroid, one DB comb, steering switches mirrored | `trimdac_step` |
 | lesam_lpf (placed twice) | 55.0 x 41.8 | 2301 | 125 | equal straight res_high_po segments with end dummies, capacitors as 4/16 units in two mirrored columns | `lpf_corner_khz` |
 | lesam_strongarm | 60.6 x 72.3 | 4386 | 315 | input pair as a cross-coupled quad with dummies, latch rows mirrored about the clock devices, inputs between shields | `decisions_wrong`, `delay_worst_ns` |
+| lesam_site (four times in lesam_ms) | 38.6 x 60.1 | 2316 | 185 | S and T sides mirrored, the trim resistors drawn as the low-pass's R_T with end dummies | `site_leak_pa`, `site_bias_level_uv`, `site_bias_tau_ns`, `site_bias_leak_pa`, `site_bias_shift_uv` |
 
 The whole circuit takes the drawn DAC, low-pass and comparator from signoff's extraction with each group of parallel units merged into one kit device with m and mult and the dummies dropped (`benches/merge_units.py`), which keeps every wiring capacitance and cut the time of a whole-circuit run by a quarter.
 
@@ -172,7 +173,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `make main` | installs the Python packages, netlists the leaf cells, builds the logic for d_cosim, the four drawn blocks' layouts and their extraction, and runs the whole circuit at the typical corner (production trim, then a re-enable with the stored code and a 30 mV shift) |
 | `make test` | the same set-up, then the project's own tests (`pytest`), as `.ci/run` calls it |
 
-`.ci/run` installs what it uses, builds everything from source (netlists, logic, layouts and their extraction), runs `signoff run` whole on the five drawn blocks' configurations (`signoff/lesam_core.toml`, `lesam_trimdac.toml`, `lesam_lpf.toml`, `lesam_strongarm.toml`, `lesam_site.toml`), then on `signoff/lesam.toml` and `signoff/lesam_ms.toml`, prints `signoff/pending`, and runs `make test`.
+`.ci/run` installs what it uses, builds everything from source (netlists, logic, layouts and their extraction), runs `signoff run` whole on the five drawn blocks' configurations (`signoff/lesam_core.toml`, `lesam_trimdac.toml`, `lesam_lpf.toml`, `lesam_strongarm.toml`, `lesam_site.toml`), then on `signoff/lesam.toml`, prints `signoff/pending`, and runs `make test`.
 
 | target | what it does |
 |---|---|
@@ -189,6 +190,9 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `make step-before` | the `step` bench at the three corners on the commit before the weighted reference (a288a3f), written into `doc/lesam_step_before.csv` for the step plot |
 | `make model-records` | the model's NBTI sweep and held-code drift over temperature, written into `doc/` |
 | `make plots RUN=build/signoff/lesam` | the datasheet plots from the folder of a whole sign-off run |
+| `make ms-signoff` | `signoff run` of the multi-site configuration, `benches/lesam_ms.toml`, whole (about 420 CPU minutes, outside CI) |
+| `make bench-NAME CONFIG=benches/lesam_ms.toml` | one bench of the multi-site configuration at one corner |
+| `make ms-records`, `make plot-ms` | the four-site model record and plot, and the plot of the four cores with their sites, written into `doc/` |
 
 ## Tools
 
@@ -197,7 +201,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench; the logic runs in it through Icarus |
 | xschem | leaf-cell schematics and symbols, netlisted by `make` |
-| Magic 8.3 | the four drawn blocks, one script each under `layout/`, with the kit's device generators |
+| Magic 8.3 | the five drawn blocks, one script each under `layout/`, with the kit's device generators, and the placement of lesam_ms's four cores |
 | KLayout, Netgen | the blocks' DRC and LVS inside `signoff`; the layout plot (`make plot`, klayout module of `$PYTHON_EXE`) |
 | Icarus Verilog | the logic in d_cosim and its testbench |
 | Yosys 0.69 (read_slang built in) | the logic's gate netlist for the `current` and `stress` benches |
@@ -230,13 +234,13 @@ Two commands do all the set-up on a fresh machine of this project's kind (the to
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells, one block a file, each with its symbol |
-| `layout/` | the extractor core, trim DAC, low-pass and comparator in Magic Tcl, one script a block, and their shared drawing primitives (`draw.tcl`) |
-| `spice/` | the top level (`lesam.spice`) and the logic's d_cosim wrapper |
-| `rtl/`, `tb/` | the logic (`lesam_ctrl.sv`, and `lesam_ctrl_cosim.sv`, which packs its ports for d_cosim) and its self-checking testbench |
+| `layout/` | the extractor core, trim DAC, low-pass, comparator and site leaf in Magic Tcl, one script a block, the placement of the four cores with their sites (`lesam_ms_sites.tcl`), and their shared drawing primitives (`draw.tcl`) |
+| `spice/` | the top levels (`lesam.spice`, `lesam_ms.spice`) and the logic's d_cosim wrappers |
+| `rtl/`, `tb/` | the logic (`lesam_ctrl.sv`, the multi-site wrapper `lesam_ms_ctrl.sv`, and the `_cosim` modules, which pack their ports for d_cosim) and their self-checking testbenches |
 | `flow/` | the logic's stock OpenROAD flow (configuration, constraints, script) and the gate netlist writer |
 | `model/` | the Python model of the reading, its NBTI law and its records |
-| `benches/` | ngspice decks, the aging-shift helper, the trim waveform reader, the model bench, the gain sweep and the unit merger for extracted arrays |
-| `signoff/` | the sign-off configurations (`lesam.toml` for the whole circuit, one of kind analog for each drawn block), the locked limits and the pending list |
+| `benches/` | ngspice decks, the aging-shift helper, the trim waveform reader, the model bench, the gain sweep, the unit merger for extracted arrays, and the multi-site benches with their configuration (`lesam_ms.toml`, run outside CI) |
+| `signoff/` | the sign-off configurations that CI runs (`lesam.toml` for the whole circuit, one of kind analog for each drawn block), the locked limits and the pending list |
 | `doc/` | the datasheet (`datasheet.rst`), the model's reference page (`model.rst`), design review, design notes, plots and their scripts |
 | `tests/` | own tests, their cases and the planted faults |
 
