@@ -1363,7 +1363,8 @@ twenty times dearer (about an hour of CPU for the one-site burst). The
 lesam_ms benches add two runs instead: the whole circuit with the logic in
 d_cosim, whose output buffers are kit cells and draw their current, and the
 gate netlist alone under the same pin waveforms with its output lines
-loaded. In stress mode at tt the two add to 159.6 nA (140.9 and 18.6 nA),
+loaded. In stress mode at tt, with the first logic (see "Shared lines held at
+VDD between bursts"), the two add to 159.6 nA (140.9 and 18.6 nA),
 and one run with the gate netlist in the whole circuit reads 157.9 nA; the
 sum counts the output buffers' edges twice, so it is the larger.
 
@@ -1409,7 +1410,8 @@ across it to the middle node, which the off switch holds at VSS. At ff,
 site's OUT_S sat 7.4 mV below VDD. The site register still keeps the last
 site for SITE_OUT, but the switches' one-hot select is now cleared while EN
 is low and loaded at the first clock edge of a burst, so every site is cut
-off between bursts: 674.5 nA at fast, with a stress drop of 0.065 mV. The
+off between bursts: 674.5 nA at fast, with a stress drop of 0.065 mV, and
+64.9 nA at tt (159.6 nA before). The
 ladders then float low between bursts and are charged from the new site's
 FIN at VDD within a few microseconds of the burst's first edge, long before
 CORE_EN.
@@ -1432,6 +1434,6 @@ settle count end 7 cycles early (CORE_EN 36.10 us after EN instead of
 39.60 us). The multi-site gate rule now maps that net to a clkbuf_8 and
 fails if none is there; a transistor-level run then gives 39.60 us. The
 one-site gate netlist has the same and2_0 with 52 flip-flops and gives
-39.63 us in the stress bench (``gates_settle``); it is not changed. The
-first multi-site current and stress figures in the README were taken with
-the netlist before the buffer.
+39.63 us in the stress bench (``gates_settle``); it is not changed. With the
+buffer the burst current at tt reads 10.92 uA (10.89 before) and the stress
+current at fast 674.7 nA (674.5 before).

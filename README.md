@@ -139,22 +139,24 @@ The logic is lesam_ctrl inside `rtl/lesam_ms_ctrl.sv`, which adds the site regis
 | AUTO | input | 1: each burst takes the next site in turn instead of SITE |
 | SITE_OUT[1:0] | output | site being read, from the first CLK edge of the burst until the next burst |
 
-Its configuration, `benches/lesam_ms.toml`, holds the locked corners and runs only what differs from lesam. A whole run of it takes about 420 CPU minutes (15 mismatch samples of a per-site trim and an aged reading at about 20 CPU minutes each, since a lesam_ms transient costs 2.1 times as much a simulated microsecond as lesam), which does not fit CI's two hours beside `signoff/lesam.toml`, so it runs outside CI by `make ms-signoff`, and `signoff/pending` lists it as `ms_cpu`. That whole run has not been made yet. The figures below come from `signoff sim` of its benches one at a time at the typical corner (the sites bench with the nominal device, which trims and reads site 0), of the dc bench at the three corners with five mismatch samples, and of the logic bench and flow. The cores, sites, DAC, low-pass and comparator are extracted, the rest is schematic.
+Its configuration, `benches/lesam_ms.toml`, holds the locked corners and runs only what differs from lesam. A whole run of it takes about 420 CPU minutes (15 mismatch samples of a per-site trim and an aged reading at about 20 CPU minutes each, since a lesam_ms transient costs 2.1 times as much a simulated microsecond as lesam), which does not fit CI's two hours beside `signoff/lesam.toml`, so it runs outside CI by `make ms-signoff`, and `signoff/pending` lists it as `ms_cpu`. That whole run has not been made yet. The figures below come from `signoff sim` of its benches at the three corners on the circuits and logic of commit 0403bd7 (the sites bench with the nominal device only, which trims and reads site 0, not its 15 mismatch samples), of the dc bench at the three corners with five mismatch samples, and of the logic bench and flow. The cores, sites, DAC, low-pass and comparator are extracted, the rest is schematic.
 
 | row | limit | result | where |
 |---|---|---|---|
-| ms_function, reading of a 30 mV shift on the site that the sample trimmed (sample N trims site (N - 1) mod 4), fresh enable with its stored code | 25.75 to 34.25 mV | 30.69 mV (site 0) | tt |
-| ms_gain, that reading less the site's reading after its trim | 27 to 33 mV | 30.05 mV | tt |
-| ms_trim, residual offset after a per-site trim (stretch 3 mV) | at most 6 mV | 0.64 mV | tt |
-| ms_digital, DRIFT of the 30 mV shift | 22 to 26 codes | 24 | tt |
-| ms_valid_time, fresh enable of the aged site | at most 150 us | 49.8 us | tt |
-| ms_site_change, valid time of site 3 after a burst on site 2 | at most 150 us | 49.8 us | tt |
-| ms_auto, ms_site_order, SITE_OUT in manual and AUTO bursts | 0 errors | 0 | tt |
+| ms_function, reading of a 30 mV shift on the site that the sample trimmed (sample N trims site (N - 1) mod 4), fresh enable with its stored code | 25.75 to 34.25 mV | 30.65 to 30.76 mV (site 0) | tt, slow, fast, nominal device |
+| ms_gain, that reading less the site's reading after its trim | 27 to 33 mV | 30.02 to 30.08 mV | tt, slow, fast, nominal device |
+| ms_trim, residual offset after a per-site trim (stretch 3 mV) | at most 6 mV | 0.62 to 0.67 mV | tt, slow, fast, nominal device |
+| ms_digital, DRIFT of the 30 mV shift | 22 to 26 codes | 24 to 25 | tt, slow, fast, nominal device |
+| ms_valid_time, fresh enable of the aged site | at most 150 us | 49.37 to 49.94 us | tt, slow, fast, nominal device |
+| ms_site_change, valid time of site 3 after a burst on site 2 | at most 150 us | 49.41 to 49.94 us | tt, slow, fast |
+| ms_level_low, ms_level_high, VOUT and VREP after the site change | 0.75 to 1.25 V | 0.834 to 0.998 V | tt, slow, fast |
+| ms_auto, ms_site_order, SITE_OUT in manual and AUTO bursts | 0 errors | 0 | tt, slow, fast |
 | ms_crosstalk, change of site 0's reading when site 3 is aged by 30 mV and the reverse, dc on the bias fixture | at most 0.1 mV | 0.045 uV worst | tt, slow, fast, 5 samples each |
 | ms_leakage, reading of an aged site 0 with the three stressed sites joined against cut off, dc | at most 0.1 mV | 0.019 uV worst | fast, 5 samples |
 | ms_mux_drift, change of the four-site reading less the one-site reading at codes 0 and 63 over 1.62 to 1.98 V and 0 to 70 C, less that at code 32, dc | at most 0.3 mV | 0.0075 mV | tt |
-| ms_stress_current, EN low, four sites stressed, logic as kit gates | at most 1000 nA | 674.5 nA at fast (609.9 and 64.6 nA); 159.6 nA at tt before every site was cut off between bursts (one run with the gate netlist in the whole circuit, 157.9 nA) | fast, tt |
-| ms_burst_current, from EN to the end of the reading (100 us), logic as kit gates | at most 20 uA | 10.89 uA (9.24 whole circuit with the logic in d_cosim, 1.64 gate netlist alone) | tt |
+| ms_stress_current, EN low, four sites stressed, logic as kit gates | at most 1000 nA | 36.9 to 674.7 nA (64.9 at tt) | tt, slow, fast |
+| ms_stress_drop, stress VSG of the sense devices below the supply | at most 20 mV | 0.065 mV worst | tt, slow, fast |
+| ms_burst_current, from EN to the end of the reading (100 us), logic as kit gates | at most 20 uA | 10.92 uA (9.27 whole circuit with the logic in d_cosim, 1.65 gate netlist alone) | tt |
 
 ![Four sites aging under different duty](doc/model_ms_sites.png)
 
