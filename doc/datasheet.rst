@@ -282,8 +282,10 @@ arrays' parallel units merged), the bias, the switched-capacitor resistor,
 the non-overlap generator and the reading segment as schematics with
 estimated wire loads, and the logic as RTL through d_cosim, except in the
 supply-current benches (``current`` and ``stress``), which run its gate
-netlist on the kit's standard cells. A reading is the mean of VOUT minus
-VREP from 90 to 100 us after EN.
+netlist on the kit's standard-cell SPICE netlists. Those give each transistor
+only its width and length, without junction areas or wiring capacitance, so
+the logic's share of both currents is understated. A reading is the mean of
+VOUT minus VREP from 90 to 100 us after EN.
 
 Characteristics
 ---------------
@@ -468,13 +470,15 @@ model with its parameters from the ``model`` bench at that corner.
      - 10.55
      -
      - uA
-     - extracted, ``current`` (logic as kit gates)
+     - extracted, ``current`` (logic as the kit's cell netlists, without
+       junction areas or wiring capacitance, which understates its share)
    * - Supply current in stress mode, EN low
      - 36.5
      - 61.9
      - 565
      - nA
-     - extracted, ``stress`` (logic as kit gates)
+     - extracted, ``stress`` (logic as the kit's cell netlists, without
+       junction areas or wiring capacitance, which understates its share)
    * - Sense VSG below VDD under stress
      -
      - 0.001

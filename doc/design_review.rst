@@ -705,6 +705,12 @@ project's.
        first clock edge of a burst; SITE_OUT keeps the last site.
      - ``ms_stress_current`` (674.5 nA at fast); ``ms_logic_failures``
        (sel checked against the model every cycle, none between bursts).
+   * - R43
+     - The kit's cell netlists have no junction areas or wiring
+       capacitance, so the logic's share of the supply currents is low.
+     - note
+     - The datasheet and README name this beside each figure.
+     - ``burst_current``, ``stress_current``, and their ``ms_`` rows.
 
 Crossings
 ---------

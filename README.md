@@ -46,7 +46,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit fb16
 | trim_time, search after its start | at most 120 us | 96.12 us | 20 samples at each corner | four blocks extracted |
 | valid_time, output valid after enable | at most 150 us | 49.03 to 49.39 us | tt, slow, fast | four blocks extracted |
 | supply_change, reading change 1.62 to 1.98 V | at most 2 mV | 0.01 to 0.33 mV | tt, slow, fast | four blocks extracted |
-| burst_current, mean from EN to the end of the reading (100 us) | at most 20 uA | 10.55 uA, logic as kit gates included | tt | four blocks extracted |
+| burst_current, mean from EN to the end of the reading (100 us) | at most 20 uA | 10.55 uA, logic as the kit's cell netlists, without junction areas or wiring capacitance, which understates its share | tt | four blocks extracted |
 | function_tt, reading of a 30 mV shift after trim and re-enable | 25.75 to 34.25 mV | 30.69 mV | tt | four blocks extracted |
 | function, the same at every corner | 25.75 to 34.25 mV | 30.65 to 30.76 mV | tt, slow, fast | four blocks extracted |
 | fvf_phase_margin, worst of both extractor loops (codes 0, 32, 63, two bias sets) and the bias's VBE loop | at least 45 deg | 55.66 to 59.50 deg (VBE loop 75.5 to 78.8 deg) | tt, slow, fast | extracted core, DAC and low-pass on a bias fixture |
@@ -55,7 +55,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit fb16
 | model_gain_error, model gain against the whole circuit | at most 3 % | 0.02 to 0.15 % | tt, slow, fast | model against four blocks extracted |
 | flow_setup_slack, flow_hold_slack, worst of the slow and fast libraries, 5% derate | at least 0 ns | 148.8 ns, 0.132 ns | slow and fast libraries in one run | routed logic |
 | flow_violations, routing DRC and antenna | 0 | 0 | | routed logic |
-| stress_current (own), supply current with EN low | at most 1000 nA | 36.5 to 565 nA, logic as kit gates included | tt, slow, fast | four blocks extracted |
+| stress_current (own), supply current with EN low | at most 1000 nA | 36.5 to 565 nA, logic as the kit's cell netlists, without junction areas or wiring capacitance, which understates its share | tt, slow, fast | four blocks extracted |
 | gates_settle, gates_code, gates_done (own), the logic as kit gates running in the stress bench | 39.5 to 40 us, code 32, at most 0.2 V | 39.63 us, 32, 6.4 uV | tt, slow, fast | four blocks extracted |
 | stress_drop (own), sense VSG below VDD, STRESS_EN high | at most 20 mV | 0.053 mV worst | tt, slow, fast | four blocks extracted |
 | relaxed_before_trim (own), sense VSG with STRESS_EN low | at most 20 mV | 0.0012 mV worst | tt, slow, fast | four blocks extracted |
@@ -154,9 +154,9 @@ Its configuration, `benches/lesam_ms.toml`, holds the locked corners and runs on
 | ms_crosstalk, change of site 0's reading when site 3 is aged by 30 mV and the reverse, dc on the bias fixture | at most 0.1 mV | 0.045 uV worst | tt, slow, fast, 5 samples each |
 | ms_leakage, reading of an aged site 0 with the three stressed sites joined against cut off, dc | at most 0.1 mV | 0.019 uV worst | fast, 5 samples |
 | ms_mux_drift, change of the four-site reading less the one-site reading at codes 0 and 63 over 1.62 to 1.98 V and 0 to 70 C, less that at code 32, dc | at most 0.3 mV | 0.0075 mV | tt |
-| ms_stress_current, EN low, four sites stressed, logic as kit gates | at most 1000 nA | 36.9 to 674.7 nA (64.9 at tt) | tt, slow, fast |
+| ms_stress_current, EN low, four sites stressed, logic as the kit's cell netlists, without junction areas or wiring capacitance, which understates its share | at most 1000 nA | 36.9 to 674.7 nA (64.9 at tt) | tt, slow, fast |
 | ms_stress_drop, stress VSG of the sense devices below the supply | at most 20 mV | 0.065 mV worst | tt, slow, fast |
-| ms_burst_current, from EN to the end of the reading (100 us), logic as kit gates | at most 20 uA | 10.92 uA (9.27 whole circuit with the logic in d_cosim, 1.65 gate netlist alone) | tt |
+| ms_burst_current, from EN to the end of the reading (100 us), logic as the kit's cell netlists, without junction areas or wiring capacitance, which understates its share | at most 20 uA | 10.92 uA (9.27 whole circuit with the logic in d_cosim, 1.65 gate netlist alone) | tt |
 
 ![Four sites aging under different duty](doc/model_ms_sites.png)
 
