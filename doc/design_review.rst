@@ -707,7 +707,7 @@ project's.
        (sel checked against the model every cycle, none between bursts).
    * - R43
      - The kit's cell netlists have no junction areas or wiring
-       capacitance, so the logic's share of the supply currents is low.
+       capacitance, so the logic's share of the supply currents is understated.
      - note
      - The datasheet and README name this beside each figure.
      - ``burst_current``, ``stress_current``, and their ``ms_`` rows.
